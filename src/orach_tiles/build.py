@@ -1,0 +1,25 @@
+"""Writes build/gds/CELL.gds for each cell."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from .draw import ensure_layers
+from .primitives import CELLS
+from .tech import DBU
+
+
+def write_cell(name, folder):
+    module = CELLS[name]
+    layout = db.Layout()
+    layout.dbu = DBU
+    ensure_layers(layout)
+    cell = module.build(layout)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.gds"
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.keep_instances = False
+    cell.write(str(path), options)
+    return path

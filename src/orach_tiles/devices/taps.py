@@ -1,0 +1,61 @@
+"""Substrate and well taps drawn from the layout rules."""
+
+from ..draw import label, rect
+from ..tech import RULES
+
+TAP_WIDTH = 0.62
+CONTACT_PITCH = 0.36
+PSD_MARGIN = 0.2
+
+
+def _contacts_along(cell, x1, y1, x2, y2):
+    """A single row of contacts along a tap strip, spread evenly over its length."""
+    size = RULES["Cnt.a"]
+    horizontal = (x2 - x1) >= (y2 - y1)
+    start, stop = (x1, x2) if horizontal else (y1, y2)
+    centre = (y1 + y2) / 2 if horizontal else (x1 + x2) / 2
+    usable = stop - start - 2 * RULES["Cnt.c"] - size
+    count = max(1, int(usable / CONTACT_PITCH) + 1)
+    step = usable / (count - 1) if count > 1 else 0
+    for index in range(count):
+        along = start + RULES["Cnt.c"] + size / 2 + index * step
+        along = round(along / 0.005) * 0.005
+        if horizontal:
+            rect(cell, "Cont", along - size / 2, centre - size / 2, along + size / 2, centre + size / 2)
+        else:
+            rect(cell, "Cont", centre - size / 2, along - size / 2, centre + size / 2, along + size / 2)
+
+
+def ptap_strip(cell, x1, y1, x2, y2):
+    """A contacted p+ strip in the substrate: Activ, pSD, Cont and Metal1."""
+    rect(cell, "Activ", x1, y1, x2, y2)
+    rect(cell, "Metal1", x1, y1, x2, y2)
+    rect(cell, "pSD", x1 - PSD_MARGIN, y1 - PSD_MARGIN, x2 + PSD_MARGIN, y2 + PSD_MARGIN)
+    _contacts_along(cell, x1, y1, x2, y2)
+
+
+def ptap_ring(cell, x1, y1, x2, y2, net="VSS", width=TAP_WIDTH):
+    """A closed ring of p+ tap whose inner edge is the box (x1, y1, x2, y2)."""
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    sides = [
+        (outer[0], outer[1], outer[2], y1),
+        (outer[0], y2, outer[2], outer[3]),
+        (outer[0], y1, x1, y2),
+        (x2, y1, outer[2], y2),
+    ]
+    for side in sides:
+        rect(cell, "Activ", *side)
+        rect(cell, "Metal1", *side)
+        _contacts_along(cell, *side)
+    rect_ring(cell, "pSD", outer[0] - PSD_MARGIN, outer[1] - PSD_MARGIN, outer[2] + PSD_MARGIN, outer[3] + PSD_MARGIN,
+              x1 + PSD_MARGIN, y1 + PSD_MARGIN, x2 - PSD_MARGIN, y2 - PSD_MARGIN)
+    if net:
+        label(cell, "Metal1", net, outer[0], outer[1], outer[2], y1)
+    return outer
+
+
+def rect_ring(cell, name, ox1, oy1, ox2, oy2, ix1, iy1, ix2, iy2):
+    rect(cell, name, ox1, oy1, ox2, iy1)
+    rect(cell, name, ox1, iy2, ox2, oy2)
+    rect(cell, name, ox1, iy1, ix1, iy2)
+    rect(cell, name, ix2, iy1, ox2, iy2)

@@ -1,0 +1,71 @@
+"""IHP SG13G2 layers and the drawing rules that the generators use (lengths in um)."""
+
+import klayout.db as db
+
+DBU = 0.001
+GRID = 0.005
+
+LAYERS = {
+    "Activ": (1, 0),
+    "Activ.mask": (1, 20),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "nSD.block": (7, 21),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "TRANS": (26, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "EmWind": (33, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "TEXT": (63, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
+        ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
+
+# rule values, named after the layout rules
+RULES = {
+    "Act.a": 0.15, "Act.b": 0.21,
+    "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.c": 0.07,
+    "Cnt.g2": 0.09,
+    "pSD.a": 0.31, "pSD.c1": 0.03,
+    "M1.a": 0.16, "M1.b": 0.18, "M1.c1": 0.05, "M1.e": 0.22,
+    "Mn.a": 0.20, "Mn.b": 0.21, "Mn.c1": 0.05, "Mn.e": 0.24,
+    "V1.a": 0.19, "V1.b": 0.22, "V1.c1": 0.05,
+    "Vn.a": 0.19, "Vn.b": 0.22, "Vn.c1": 0.05,
+    "npnG2.c": 0.20, "npnG2.e": 0.27,
+    "LU.d1": 6.0,
+}
+
+
+def layer(layout, name):
+    return layout.layer(*LAYERS[name])
+
+
+def units(value):
+    """um to database units, on the manufacturing grid."""
+    steps = round(value / GRID)
+    return steps * round(GRID / DBU)
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(units(x1), units(y1), units(x2), units(y2))
