@@ -21,8 +21,8 @@ PATTERN = [
 
 MATCHING = {
     "devices": {
-        "Q1": {"net": "C1", "units": 10, "dummies": 0},
-        "Q2": {"net": "C2", "units": 1, "dummies": 9},
+        "Q1": {"kind": "hbt", "net": "C1", "units": 10, "dummies": 0},
+        "Q2": {"kind": "hbt", "net": "C2", "units": 1, "dummies": 9},
     },
     "rings": ["VSS"],
     "dummy_net": "VSS",

@@ -1,0 +1,9 @@
+# the leftmost dummy of the second row removed
+base = "pair"
+pattern = [
+    ".ADA.",
+    ".ADAD",
+    "ADBDA",
+    ".ADA.",
+    "AD.DA",
+]

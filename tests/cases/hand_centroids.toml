@@ -1,0 +1,9 @@
+# Q1 bottom left, Q2 top right and moved, two dummies
+pattern = ["AD", "DB"]
+move = [{site = [1, 1], dx = 0.04, dy = -0.02}]
+
+[table]
+rings = ["VSS"]
+dummy_net = "VSS"
+devices.Q1 = {kind = "hbt", net = "C1", units = 1, dummies = 0}
+devices.Q2 = {kind = "hbt", net = "C2", units = 1, dummies = 2}
