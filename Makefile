@@ -34,7 +34,7 @@ gds: setup leaf
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
-	sh scripts/netlist.sh $* $@
+	sh scripts/netlist.sh $*
 
 test: setup leaf
 	$(BIN)/python -m pytest -q
