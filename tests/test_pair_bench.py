@@ -14,10 +14,11 @@ KIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-pytestmark = pytest.mark.skipif(
-    not (PDK_ROOT and KIT.is_dir() and shutil.which("ngspice") and shutil.which("xschem")),
-    reason="needs the IHP PDK, ngspice and xschem",
-)
+
+
+def test_tools_are_there():
+    assert PDK_ROOT and KIT.is_dir(), "the IHP PDK is not under $PDK_ROOT"
+    assert shutil.which("ngspice") and shutil.which("xschem")
 
 
 def model_parameter(name, card="npn13G2_NX_vbic"):
