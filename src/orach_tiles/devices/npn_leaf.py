@@ -28,5 +28,5 @@ def make_leaf(path):
     layout.write(path, options)
 
 
-if __name__ == "__main__" or "out" in globals():
+if __name__ == "__main__":
     make_leaf(globals().get("out", "build/leaf/npn13G2_unit.gds"))
