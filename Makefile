@@ -4,13 +4,13 @@ BIN := $(VENV)/bin
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := hbt_pair ptap_ring
-CONFIGS := signoff/tiles.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAF := build/leaf/npn13G2_unit.gds
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup leaf gds netlists check test signoff clean
+.PHONY: all setup leaf gds netlists check matching test signoff clean
 
 all: setup leaf gds netlists check signoff
 
@@ -39,7 +39,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
 test: setup leaf
 	$(BIN)/python -m pytest -q
 
-check: test gds
+check: test matching
+
+matching: gds
 	$(BIN)/orach-tiles check $(GDS)
 
 signoff: gds netlists
