@@ -96,7 +96,7 @@ def test_centroids_by_hand(case, capsys):
 
 
 def test_missing_file_fails(tmp_path, capsys):
-    assert main([str(tmp_path / "absent.gds")]) == 1
+    assert main([str(tmp_path / "absent.gds")]) == 2
     assert "MATCHING FAIL absent" in capsys.readouterr().out
 
 
@@ -104,7 +104,7 @@ def test_garbled_file_fails(case, tmp_path, capsys):
     path, table = case("small_array")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
-    assert main([str(garbled)], table=table) == 1
+    assert main([str(garbled)], table=table) == 2
     assert "MATCHING FAIL garbled" in capsys.readouterr().out
 
 

@@ -20,6 +20,7 @@ class Report:
         self.cell = cell
         self.lines = []
         self.failed = False
+        self.unreadable = False
 
     def note(self, text):
         self.lines.append(f"{self.cell}: {text}")
@@ -27,6 +28,10 @@ class Report:
     def fail(self, text):
         self.failed = True
         self.lines.append(f"{self.cell}: FAIL {text}")
+
+    def cannot_read(self, text):
+        self.unreadable = True
+        self.fail(text)
 
 
 @dataclass
@@ -339,17 +344,17 @@ def check_ring(drawing, report, net_name, sites):
 def read(path, report):
     path = Path(path)
     if not path.is_file():
-        report.fail(f"no file {path}")
+        report.cannot_read(f"no file {path}")
         return None
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        report.fail(f"can't read {path}: {str(error).splitlines()[0]}")
+        report.cannot_read(f"can't read {path}: {str(error).splitlines()[0]}")
         return None
     tops = layout.top_cells()
     if len(tops) != 1:
-        report.fail(f"{path} holds {len(tops)} top cells, not one")
+        report.cannot_read(f"{path} holds {len(tops)} top cells, not one")
         return None
     return layout
 
@@ -400,12 +405,20 @@ def check_file(path, table=None):
     return report
 
 
+# exit codes: a rule is broken, or an input can't be read
+RULE_BROKEN = 1
+UNREADABLE = 2
+
+
 def main(paths, table=None):
-    passed = True
+    code = 0
     for path in paths:
         report = check_file(path, table)
         for line in report.lines:
             print(line)
         print(f"MATCHING {'FAIL' if report.failed else 'PASS'} {report.cell}")
-        passed = passed and not report.failed
-    return 0 if passed else 1
+        if report.unreadable:
+            code = UNREADABLE
+        elif report.failed:
+            code = max(code, RULE_BROKEN)
+    return code
