@@ -29,6 +29,9 @@ PITCH = (5.8, 6.21)
 RING_MARGIN = 1.0
 GAP = 1.0
 COLLECTORS = {"A": "C1", "B": "C2"}
+BASES = {"A": "B1", "B": "B2"}
+TURNS = {"r0": db.Trans.R0, "r90": db.Trans.R90, "r180": db.Trans.R180, "r270": db.Trans.R270,
+         "m0": db.Trans.M0, "m45": db.Trans.M45, "m90": db.Trans.M90, "m135": db.Trans.M135}
 
 
 @pytest.fixture(scope="session")
@@ -87,6 +90,7 @@ def build_case(name, folder):
     top = layout.create_cell(name)
     pitch_x, pitch_y = case.get("pitch", PITCH)
     moves = {tuple(move["site"]): (move.get("dx", 0.0), move.get("dy", 0.0)) for move in case.get("move", [])}
+    turns = {tuple(turn["site"]): TURNS[turn["to"]] for turn in case.get("turn", [])}
 
     # unit sites, rows from the bottom
     extent = db.Box()
@@ -96,15 +100,18 @@ def build_case(name, folder):
                 continue
             dx, dy = moves.get((column, row), (0.0, 0.0))
             x, y = column * pitch_x + dx, row * pitch_y + dy
-            npn.place_leaf(top, x, y)
-            extent += npn.leaf(layout).bbox().moved(units(x), units(y))
+            turn = db.Trans(units(x), units(y)) * db.Trans(turns.get((column, row), db.Trans.R0))
+            unit = npn.leaf(layout)
+            top.insert(db.CellInstArray(unit.cell_index(), turn))
+            extent += unit.bbox().transformed(turn)
             if letter == "D":
-                rect(top, "Metal1", x + DUMMY_TIE[0], y + DUMMY_TIE[1], x + DUMMY_TIE[2], y + DUMMY_TIE[3])
+                tie = turn * box(*DUMMY_TIE)
+                rect(top, "Metal1", tie.left * DBU, tie.bottom * DBU, tie.right * DBU, tie.top * DBU)
                 text(top, "VSS", x, y)
             else:
-                text(top, COLLECTORS[letter], x, y + COLLECTOR_Y)
-                text(top, "B" + COLLECTORS[letter], x, y + BASE_Y)
-                text(top, "E", x, y)
+                for name, height in ((COLLECTORS[letter], COLLECTOR_Y), (BASES[letter], BASE_Y), ("E", 0.0)):
+                    point = turn * db.Point(0, units(height))
+                    text(top, name, point.x * DBU, point.y * DBU)
 
     if case.get("ring", "closed") != "none":
         draw_ring(top, extent, gap=case.get("ring") == "gap")
@@ -116,6 +123,7 @@ def build_case(name, folder):
         ptap_strip(top, left, bottom, right, top_edge)
         text(top, "VSS", (left + right) / 2, (bottom + top_edge) / 2)
 
+    edit_cell(case, top)
     for dropped in case.get("drop", []):
         layout.clear_layer(layer(layout, dropped))
 
@@ -124,6 +132,76 @@ def build_case(name, folder):
     return path, case["table"]
 
 
+def site_box(case, edit):
+    """An edit's box in dbu, given relative to the emitter centre of its site (column, row)."""
+    pitch_x, pitch_y = case.get("pitch", PITCH)
+    column, row = edit.get("site", (0, 0))
+    x1, y1, x2, y2 = edit["box"]
+    x, y = column * pitch_x, row * pitch_y
+    return box(x + x1, y + y1, x + x2, y + y2)
+
+
+def top_texts(top):
+    """(shapes, shape) of every label drawn in the top cell itself."""
+    layout = top.layout()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                yield top.shapes(index), shape
+
+
+def edit_cell(case, top):
+    """Cuts, additions, label edits and a whole-cell turn, applied to the top cell's own shapes."""
+    layout = top.layout()
+    for edit in case.get("cut", []):
+        shapes = top.shapes(layer(layout, edit["layer"]))
+        kept = db.Region(shapes) - db.Region(site_box(case, edit))
+        shapes.clear()
+        shapes.insert(kept)
+    for edit in case.get("add", []):
+        top.shapes(layer(layout, edit["layer"])).insert(site_box(case, edit))
+
+    for name in case.get("unlabel", []):
+        found = [(shapes, shape) for shapes, shape in top_texts(top) if shape.text_string == name]
+        assert found, f"no label {name} to remove"
+        for shapes, shape in found:
+            shapes.erase(shape)
+    for edit in case.get("relabel", []):
+        target = next(shape for _, shape in top_texts(top) if shape.text_string == edit["onto"])
+        for _, shape in top_texts(top):
+            if shape.text_string == edit["text"]:
+                shape.text_trans = target.text_trans
+    for edit in case.get("rename", []):
+        for _, shape in top_texts(top):
+            if shape.text_string == edit["text"]:
+                shape.text_string = edit["to"]
+
+    if case.get("flatten"):
+        top.flatten(True)
+        layout.cleanup()
+    if "transform" in case:
+        top.transform(db.Trans(TURNS[case["transform"]]))
+
+
+def build_cell_case(name, folder):
+    """Builds the real cell that tests/cases/NAME.toml names and applies its edits."""
+    from orach_tiles.build import write_cell
+
+    case = load_case(name)
+    built = write_cell(case["cell"], Path(folder) / "built")
+    layout = db.Layout()
+    layout.read(str(built))
+    top = layout.top_cells()[0]
+    edit_cell(case, top)
+    path = Path(folder) / f"{name}.gds"
+    layout.write(str(path))
+    return path, case.get("table", case["cell"])
+
+
 @pytest.fixture
 def case(leaf, tmp_path):
-    return lambda name: build_case(name, tmp_path)
+    def build(name):
+        if "cell" in load_case(name):
+            return build_cell_case(name, tmp_path)
+        return build_case(name, tmp_path)
+    return build

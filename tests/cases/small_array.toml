@@ -2,7 +2,7 @@
 pattern = ["ADA", "DBD", "ADA"]
 
 [table]
-rings = ["VSS"]
+rings = {VSS = "ptap"}
 dummy_net = "VSS"
-devices.Q1 = {kind = "hbt", net = "C1", units = 4, dummies = 0}
-devices.Q2 = {kind = "hbt", net = "C2", units = 1, dummies = 4}
+devices.Q1 = {kind = "hbt", collector = "C1", base = "B1", emitter = "E", units = 4, dummies = 0}
+devices.Q2 = {kind = "hbt", collector = "C2", base = "B2", emitter = "E", units = 1, dummies = 4}

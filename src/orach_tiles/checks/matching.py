@@ -1,5 +1,6 @@
 """The matching check, worked from the drawn geometry of a built cell and its traced nets."""
 
+from collections import Counter
 from collections.abc import Mapping
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -9,10 +10,12 @@ import klayout.db as db
 
 from ..tech import GRID, LAYERS, METALS
 
-# conductors from the substrate tap up, each joined to the next through the cut between them
-STACK = ["tap", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
-RING_LAYERS = ["Activ", "pSD", "Cont", "Metal1"]
-MARKS = {"C": "collector", "B": "base", "E": "emitter"}
+# conductors from the taps up, each joined to the next through the cut between them
+TAPS = ["ptap", "ntap"]
+STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+TAP_LAYERS = {"ptap": ["Activ", "pSD", "Cont", "Metal1"], "ntap": ["Activ", "NWell", "Cont", "Metal1"]}
+TAP_WORDS = {"ptap": "p+ tap", "ntap": "n+ tap"}
+DIRECTIONS = {(1, 0): "east", (-1, 0): "west", (0, 1): "north", (0, -1): "south"}
 
 
 class Report:
@@ -39,7 +42,9 @@ class Site:
     kind: str
     box: db.Box
     nets: dict = field(default_factory=dict)
+    facing: tuple = ()
     placed: bool = False
+    device: str = ""
 
     @property
     def x2(self):
@@ -84,12 +89,19 @@ class Drawing:
 
     def trace(self, report):
         self.l2n = db.LayoutToNetlist(self.top.name, self.layout.dbu)
-        self.conductors = {"tap": self.region("Activ") & self.region("pSD")}
-        for name in STACK[1:]:
+        active, gate, well = self.region("Activ"), self.region("GatPoly"), self.region("NWell")
+        psd, nsd_block = self.region("pSD"), self.region("nSD.block")
+        self.conductors = {
+            "ptap": (active & psd) - well - gate,
+            "ntap": ((active - psd - nsd_block) & well) - gate,
+        }
+        for name in STACK:
             self.conductors[name] = self.region(name)
         for name, region in self.conductors.items():
             self.l2n.register(region, name)
             self.l2n.connect(region)
+        for tap in TAPS:
+            self.l2n.connect(self.conductors[tap], self.conductors["Cont"])
         for lower, upper in zip(STACK, STACK[1:]):
             self.l2n.connect(self.conductors[lower], self.conductors[upper])
         self.l2n.extract_netlist()
@@ -97,11 +109,16 @@ class Drawing:
 
         # net names from top-cell labels only
         labels = {}
+        self.labelled = set()
         for metal in METALS:
             for text in self.texts(metal + ".text", top_only=True).each():
-                net = self.l2n.probe_net(self.conductors[metal], db.Point(text.x, text.y))
-                if net is not None:
-                    labels.setdefault(net.cluster_id, set()).add(text.string)
+                point = db.Point(text.x, text.y)
+                net = self.l2n.probe_net(self.conductors[metal], point)
+                if net is None:
+                    report.fail(f"label {text.string} at {self.at(point)} lies on no {metal} shape")
+                    continue
+                labels.setdefault(net.cluster_id, set()).add(text.string)
+                self.labelled.add(text.string)
         self.names = {}
         for cluster, strings in labels.items():
             self.names[cluster] = "/".join(sorted(strings))
@@ -123,14 +140,45 @@ class Drawing:
     def um(self, value):
         return f"{float(round(value * self.scale, 3)):.3f}"
 
+    def at(self, point):
+        return f"({self.um(point.x)}, {self.um(point.y)})"
+
     def where(self, site):
         return f"({self.um(Fraction(site.x2, 2))}, {self.um(Fraction(site.y2, 2))})"
 
 
 # site kinds
 
+def direction(origin, point):
+    """The compass direction of point seen from origin, along the longer axis."""
+    dx, dy = point.x - origin.x, point.y - origin.y
+    if abs(dx) >= abs(dy):
+        return DIRECTIONS[(1 if dx > 0 else -1, 0)]
+    return DIRECTIONS[(0, 1 if dy > 0 else -1)]
+
+
+def leaf_window(drawing, report):
+    """Sorted sides of the emitter window that the leaf cells draw, or None."""
+    index = drawing.layer_index("EmWind")
+    sizes = set()
+    for cell in drawing.layout.each_cell():
+        if cell.cell_index() == drawing.top.cell_index():
+            continue
+        for shape in cell.shapes(index).each():
+            box = shape.bbox()
+            sizes.add(tuple(sorted((box.width(), box.height()))))
+    if len(sizes) != 1:
+        report.cannot_read(f"the leaf cells draw {len(sizes)} sizes of emitter window, not one, "
+                           f"so a unit can't be told by its window")
+        return None
+    return sizes.pop()
+
+
 def hbt_sites(drawing, report):
-    """One site per emitter window, with collector and base taken from the leaf's pin bars."""
+    """One site per emitter window, with its terminals found by the leaf's own C, B and E marks."""
+    unit = leaf_window(drawing, report)
+    if unit is None:
+        return []
     windows = drawing.region("EmWind").merged()
     outlines = drawing.region("TRANS").merged()
     pins = drawing.region("Metal1.pin").merged()
@@ -140,6 +188,12 @@ def hbt_sites(drawing, report):
         box = window.bbox()
         site = Site("hbt", box)
         sites.append(site)
+        sides = tuple(sorted((box.width(), box.height())))
+        if not window.is_box() or sides != unit:
+            report.fail(f"emitter window at {drawing.where(site)} is {drawing.um(box.width())} x "
+                        f"{drawing.um(box.height())} um, not the leaf's {drawing.um(unit[0])} x "
+                        f"{drawing.um(unit[1])} um, so it is no unit")
+            continue
 
         outline = outlines.interacting(db.Region(window))
         if outline.count() != 1:
@@ -149,29 +203,34 @@ def hbt_sites(drawing, report):
         if windows.interacting(outline).count() != 1:
             report.fail(f"emitter window at {drawing.where(site)} shares its TRANS box with another window")
             continue
-        inner = list(pins.inside(outline).each())
-        above = [pin.bbox() for pin in inner if pin.bbox().bottom >= box.top]
-        below = [pin.bbox() for pin in inner if pin.bbox().top <= box.bottom]
-        if len(above) != 1 or len(below) != 1:
-            report.fail(f"emitter window at {drawing.where(site)} has {len(above)} collector "
-                        f"and {len(below)} base pin bars")
-            continue
-        terminals = {"collector": above[0], "base": below[0], "emitter": box}
 
-        # the leaf's own C, B and E marks must sit on the terminals found from the pins
-        wrong = [text.string for text in letters.interacting(outline).each()
-                 if text.string in MARKS and not terminals[MARKS[text.string]].contains(db.Point(text.x, text.y))]
-        if wrong:
-            report.fail(f"site at {drawing.where(site)}: leaf marks {', '.join(wrong)} are off their terminals")
+        marks = {}
+        for text in letters.interacting(outline).each():
+            marks.setdefault(text.string, []).append(db.Point(text.x, text.y))
+        if any(len(marks.get(letter, [])) != 1 for letter in "CBE"):
+            report.fail(f"site at {drawing.where(site)} does not hold the leaf's C, B and E marks once each")
+            continue
+        terminals = {"collector": marks["C"][0], "base": marks["B"][0], "emitter": marks["E"][0]}
+        if not box.contains(terminals["emitter"]):
+            report.fail(f"site at {drawing.where(site)}: the leaf's E mark lies outside its emitter window")
+            continue
+        off = [name for name in ("collector", "base")
+               if pins.interacting(db.Region(db.Box(terminals[name], terminals[name]).enlarged(1))).count() != 1]
+        if off:
+            report.fail(f"site at {drawing.where(site)}: the leaf's mark of the {' and '.join(off)} "
+                        f"is on no Metal1 pin")
             continue
 
-        for terminal, shape in terminals.items():
-            cluster = drawing.net_at("Metal1", shape.center())
+        for terminal, point in terminals.items():
+            cluster = drawing.net_at("Metal1", point)
             if cluster is None:
                 report.fail(f"site at {drawing.where(site)}: no Metal1 on its {terminal}")
                 break
             site.nets[terminal] = cluster
         else:
+            long_axis = "x" if box.width() > box.height() else "y"
+            site.facing = (direction(box.center(), terminals["collector"]),
+                           direction(box.center(), terminals["base"]), long_axis)
             site.placed = True
     return sites
 
@@ -180,12 +239,14 @@ def hbt_sites(drawing, report):
 class Kind:
     marker: str
     layers: list
+    terminals: tuple
     group_by: str
     find: object
 
 
 KINDS = {
-    "hbt": Kind("EmWind", ["EmWind", "TRANS", "Metal1", "Metal1.pin"], "collector", hbt_sites),
+    "hbt": Kind("EmWind", ["EmWind", "TRANS", "Metal1", "Metal1.pin", "TEXT"],
+                ("collector", "base", "emitter"), "collector", hbt_sites),
 }
 
 
@@ -197,26 +258,56 @@ def load_table(table, cell, report):
     name = table or cell
     from ..primitives import CELLS
     if name not in CELLS:
-        report.fail(f"no matching table for cell {name}")
+        report.cannot_read(f"no matching table for cell {name}")
         return None
     return CELLS[name].MATCHING
 
 
 def table_errors(table):
     errors = []
-    nets = {}
+    groups = {}
     for name, device in table.get("devices", {}).items():
-        for key in ("kind", "net", "units", "dummies"):
+        kind = KINDS.get(device.get("kind"))
+        if kind is None:
+            errors.append(f"table entry {name} has kind {device.get('kind')}, which the check can't find")
+            continue
+        for key in (*kind.terminals, "units", "dummies"):
             if key not in device:
                 errors.append(f"table entry {name} has no {key}")
-        if "kind" in device and device["kind"] not in KINDS:
-            errors.append(f"table entry {name} has kind {device['kind']}, which the check can't find")
         if device.get("dummies") and not device.get("dummy_net", table.get("dummy_net")):
             errors.append(f"table entry {name} owns dummies but no dummy net is named")
-        if device.get("net") in nets:
-            errors.append(f"table entries {nets[device['net']]} and {name} share collector net {device['net']}")
-        nets[device.get("net")] = name
+        net = device.get(kind.group_by)
+        if net in groups:
+            errors.append(f"table entries {groups[net]} and {name} share {kind.group_by} net {net}")
+        groups[net] = name
+    rings = table.get("rings", {})
+    if not isinstance(rings, Mapping):
+        errors.append("table rings must map each ring net to its tap (ptap or ntap)")
+    else:
+        for net, tap in rings.items():
+            if tap not in TAPS:
+                errors.append(f"ring {net} has tap {tap}, not ptap or ntap")
     return errors
+
+
+def port_names(table):
+    """Every net that the table names, with the role it has there."""
+    names = {}
+    for name, device in table.get("devices", {}).items():
+        for terminal in KINDS[device["kind"]].terminals:
+            names.setdefault(device[terminal], f"{name} {terminal}")
+        dummy_net = device.get("dummy_net", table.get("dummy_net"))
+        if device.get("dummies") and dummy_net:
+            names.setdefault(dummy_net, f"{name} dummies")
+    for net in table.get("rings", {}):
+        names.setdefault(net, f"ring {net}")
+    return names
+
+
+def check_ports(drawing, report, table):
+    for net, role in port_names(table).items():
+        if net not in drawing.labelled:
+            report.fail(f"port {net} ({role}): no label in the top cell")
 
 
 # rules
@@ -230,6 +321,27 @@ def centroid(sites):
     return Fraction(sum(site.x2 for site in sites), 2 * count), Fraction(sum(site.y2 for site in sites), 2 * count)
 
 
+def offset(point, reference):
+    return max(abs(point[0] - reference[0]), abs(point[1] - reference[1]))
+
+
+def agreed_centre(groups, array, limit):
+    """The centroid that a strict majority of the groups share within the limit, or None.
+
+    A missing or moved site shifts the array centroid too, so every group reads off it. The groups
+    that still agree show which centroid held, and only the others are blamed.
+    """
+    best = None
+    for _, centre in groups:
+        agreeing = [name for name, other in groups if offset(other, centre) <= limit]
+        if 2 * len(agreeing) <= len(groups):
+            continue
+        key = (-len(agreeing), offset(centre, array))
+        if best is None or key < best[0]:
+            best = (key, centre, agreeing)
+    return None if best is None else (best[1], best[2])
+
+
 def check_centroids(drawing, report, sites, devices):
     if not sites:
         report.note("no unit sites")
@@ -239,33 +351,52 @@ def check_centroids(drawing, report, sites, devices):
     report.note(f"array centroid ({drawing.um(array[0])}, {drawing.um(array[1])}) um "
                 f"over {counted(len(sites), 'site')}")
 
+    groups = []
     worst = None
     for name, (active, dummies) in devices.items():
         if not active:
             report.note(f"{name} has no active sites, so it has no centroid")
             continue
         units = counted(len(active), "unit")
-        groups = [("active", active, units),
-                  ("with dummies", active + dummies, f"{units} and {counted(len(dummies), 'dummy', 'dummies')}")]
-        for label, group, counts in groups:
-            x, y = centroid(group)
-            error = max(abs(x - array[0]), abs(y - array[1]))
-            report.note(f"{name} {label} centroid ({drawing.um(x)}, {drawing.um(y)}) um over {counts}, "
+        members = [(f"{name} active", active, units)]
+        if dummies:
+            members.append((f"{name} with dummies", active + dummies,
+                            f"{units} and {counted(len(dummies), 'dummy', 'dummies')}"))
+        for label, group, counts in members:
+            centre = centroid(group)
+            error = offset(centre, array)
+            report.note(f"{label} centroid ({drawing.um(centre[0])}, {drawing.um(centre[1])}) um over {counts}, "
                         f"error {drawing.um(error)} um")
-            if error > limit:
-                report.fail(f"{name} {label} centroid is off the array centroid by "
-                            f"({drawing.um(x - array[0])}, {drawing.um(y - array[1])}) um, "
-                            f"limit {drawing.um(limit)} um in x and y")
+            groups.append((label, centre))
             if worst is None or error > worst[0]:
                 worst = (error, name)
     if worst:
         report.note(f"worst centroid error {drawing.um(worst[0])} um ({worst[1]})")
 
+    # every group is held to the array centroid; a group that the majority vouches for is not blamed
+    agreed = agreed_centre(groups, array, limit)
+    if agreed:
+        report.note(f"{', '.join(agreed[1])} agree on ({drawing.um(agreed[0][0])}, {drawing.um(agreed[0][1])}) um")
+    blamed = off = 0
+    for label, centre in groups:
+        if offset(centre, array) <= limit:
+            continue
+        off += 1
+        if agreed and label in agreed[1]:
+            continue
+        blamed += 1
+        report.fail(f"{label} centroid is off the array centroid by "
+                    f"({drawing.um(centre[0] - array[0])}, {drawing.um(centre[1] - array[1])}) um, "
+                    f"limit {drawing.um(limit)} um in x and y")
+    if off and not blamed:
+        report.fail(f"the array centroid is off the centroid that every device agrees on by "
+                    f"({drawing.um(array[0] - agreed[0][0])}, {drawing.um(array[1] - agreed[0][1])}) um, "
+                    f"so a site outside the devices moved it")
+
 
 def assign_sites(drawing, report, table, sites):
     """{device: (active sites, own dummy sites)}, with every count compared against the table."""
     entries = table.get("devices", {})
-    by_net = {entry["net"]: name for name, entry in entries.items()}
     active = {name: [] for name in entries}
     dummies = {}
     for site in sites:
@@ -274,13 +405,23 @@ def assign_sites(drawing, report, table, sites):
         if site.is_dummy():
             dummies.setdefault(drawing.name_of(site.nets["emitter"]), []).append(site)
             continue
-        net = drawing.name_of(site.nets[KINDS[site.kind].group_by])
-        owner = by_net.get(net)
-        if owner is None or entries[owner]["kind"] != site.kind:
-            where = f"on {net}" if net else "on an unlabelled net"
-            report.fail(f"{site.kind} site at {drawing.where(site)} has its {KINDS[site.kind].group_by} {where}, "
+        kind = KINDS[site.kind]
+        names = {terminal: drawing.name_of(site.nets[terminal]) for terminal in kind.terminals}
+        owner = next((name for name, entry in entries.items()
+                      if entry["kind"] == site.kind and entry[kind.group_by] == names[kind.group_by]), None)
+        if owner is None:
+            where = f"on {names[kind.group_by]}" if names[kind.group_by] else "on an unlabelled net"
+            report.fail(f"{site.kind} site at {drawing.where(site)} has its {kind.group_by} {where}, "
                         f"which no device of the table uses")
             continue
+        wrong = [terminal for terminal in kind.terminals if names[terminal] != entries[owner][terminal]]
+        for terminal in wrong:
+            where = f"on {names[terminal]}" if names[terminal] else "on an unlabelled net"
+            report.fail(f"{owner} unit at {drawing.where(site)}: {terminal} {where}, "
+                        f"table states {entries[owner][terminal]}")
+        if wrong:
+            continue
+        site.device = f"{owner} unit"
         active[owner].append(site)
 
     owners = {}
@@ -292,6 +433,8 @@ def assign_sites(drawing, report, table, sites):
         names = owners.get(net, [])
         if len(names) == 1:
             owned[names[0]] = found
+            for site in found:
+                site.device = f"{names[0]} dummy"
         elif names:
             report.fail(f"dummy count: {' and '.join(names)} own dummies on {net}, so their sites can't be told apart")
         else:
@@ -306,37 +449,61 @@ def assign_sites(drawing, report, table, sites):
     return {name: (active[name], owned[name]) for name in entries}
 
 
-def check_ring(drawing, report, net_name, sites):
+def check_orientation(drawing, report, sites):
+    """Every unit and dummy faces the same way, so that a gradient reaches each device alike."""
+    placed = [site for site in sites if site.placed]
+    if not placed:
+        return
+    count = Counter(site.facing for site in placed)
+    ranked = count.most_common()
+    if len(ranked) > 1 and ranked[0][1] == ranked[1][1]:
+        report.fail(f"the unit sites face {len(ranked)} ways and no way holds a majority")
+        return
+    usual = ranked[0][0]
+    for site in placed:
+        if site.facing != usual:
+            who = site.device or "site"
+            report.fail(f"{who} at {drawing.where(site)} is turned against the others: collector to the "
+                        f"{site.facing[0]} and base to the {site.facing[1]}, where the other sites have them "
+                        f"to the {usual[0]} and the {usual[1]}")
+
+
+def check_ring(drawing, report, net_name, tap, sites):
+    word = TAP_WORDS[tap]
     nets = drawing.nets_named(net_name)
     if not nets:
-        report.fail(f"ring closure: no net is labelled {net_name} in the top cell")
+        report.fail(f"ring {net_name}: no net is labelled {net_name} in the top cell")
         return
-    tap = db.Region()
+    shapes = db.Region()
     for net in nets:
-        tap += drawing.l2n.shapes_of_net(net, drawing.conductors["tap"], True)
-    tap.merge()
-    if tap.is_empty():
-        report.fail(f"ring closure: no tap active is contacted on {net_name}")
+        shapes += drawing.l2n.shapes_of_net(net, drawing.conductors[tap], True)
+    shapes.merge()
+    if shapes.is_empty():
+        report.fail(f"ring {net_name}: no {word} is contacted on {net_name}")
         return
 
     marks = db.Region([site.box for site in sites])
     marks.merged_semantics = False
     loops = 0
     best = 0
-    for polygon in tap.each():
+    for polygon in shapes.each():
         for index in range(polygon.holes()):
             loops += 1
             hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
             inside = marks.inside(hole).count()
+            if not sites:
+                report.note(f"ring {net_name} is closed and contacted; the cell holds no unit site, "
+                            f"so enclosure is not judged")
+                return
             if inside == len(sites):
                 report.note(f"ring {net_name} is closed and contacted, and encloses {counted(len(sites), 'site')}")
                 return
             best = max(best, inside)
     if not loops:
-        report.fail(f"ring closure: the tap active contacted on {net_name} has no closed loop")
+        report.fail(f"ring {net_name} is open: the {word} contacted on {net_name} has no closed loop")
     else:
-        report.fail(f"ring closure: no loop of tap active contacted on {net_name} encloses every site "
-                    f"(at most {best} of {len(sites)})")
+        report.fail(f"ring {net_name} does not enclose the array: no loop of {word} contacted on {net_name} "
+                    f"encloses every site (at most {best} of {len(sites)})")
 
 
 # one file
@@ -359,6 +526,13 @@ def read(path, report):
     return layout
 
 
+def needed_layers(drawing, report, names, purpose):
+    missing = drawing.missing(names)
+    for name in missing:
+        report.cannot_read(f"no shapes on {name} {LAYERS[name][0]}/{LAYERS[name][1]}, needed for {purpose}")
+    return not missing
+
+
 def check_file(path, table=None):
     report = Report(Path(path).stem)
     layout = read(path, report)
@@ -373,11 +547,12 @@ def check_file(path, table=None):
         return report
     errors = table_errors(table)
     for error in errors:
-        report.fail(error)
+        report.cannot_read(error)
     if errors:
         return report
 
     drawing.trace(report)
+    check_ports(drawing, report, table)
 
     # sites of every kind that the table lists or the layout draws
     wanted = {entry["kind"] for entry in table.get("devices", {}).values()}
@@ -385,23 +560,16 @@ def check_file(path, table=None):
     for name, kind in KINDS.items():
         if name not in wanted and drawing.region(kind.marker).is_empty():
             continue
-        missing = drawing.missing(kind.layers)
-        if missing:
-            for layer in missing:
-                report.fail(f"no shapes on {layer} {LAYERS[layer][0]}/{LAYERS[layer][1]}, needed for {name} sites")
-            continue
-        sites += kind.find(drawing, report)
+        if needed_layers(drawing, report, kind.layers, f"{name} sites"):
+            sites += kind.find(drawing, report)
 
     devices = assign_sites(drawing, report, table, sites)
+    check_orientation(drawing, report, sites)
     check_centroids(drawing, report, sites, devices)
 
-    rings = table.get("rings", [])
-    missing = drawing.missing(RING_LAYERS) if rings else []
-    for layer in missing:
-        report.fail(f"no shapes on {layer} {LAYERS[layer][0]}/{LAYERS[layer][1]}, needed for ring {', '.join(rings)}")
-    if not missing:
-        for net_name in rings:
-            check_ring(drawing, report, net_name, sites)
+    for net_name, tap in table.get("rings", {}).items():
+        if needed_layers(drawing, report, TAP_LAYERS[tap], f"ring {net_name}"):
+            check_ring(drawing, report, net_name, tap, sites)
     return report
 
 

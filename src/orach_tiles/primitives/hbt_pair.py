@@ -21,10 +21,10 @@ PATTERN = [
 
 MATCHING = {
     "devices": {
-        "Q1": {"kind": "hbt", "net": "C1", "units": 10, "dummies": 0},
-        "Q2": {"kind": "hbt", "net": "C2", "units": 1, "dummies": 9},
+        "Q1": {"kind": "hbt", "collector": "C1", "base": "B1", "emitter": "E", "units": 10, "dummies": 0},
+        "Q2": {"kind": "hbt", "collector": "C2", "base": "B2", "emitter": "E", "units": 1, "dummies": 9},
     },
-    "rings": ["VSS"],
+    "rings": {"VSS": "ptap"},
     "dummy_net": "VSS",
 }
 

@@ -4,7 +4,7 @@ from ..devices.taps import ptap_ring as draw_ring
 
 NAME = "ptap_ring"
 PORTS = ["VSS"]
-MATCHING = {"devices": {}, "rings": ["VSS"]}
+MATCHING = {"devices": {}, "rings": {"VSS": "ptap"}}
 
 
 def make_ring(layout, inner, name=NAME, net="VSS"):

@@ -1,0 +1,3 @@
+# both Via2 cuts between the emitter pad and the row's Metal3 strip removed from Q2
+cell = "hbt_pair"
+cut = [{layer = "Via2", site = [2, 2], box = [-0.15, -0.35, 0.15, 0.36]}]

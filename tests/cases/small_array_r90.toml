@@ -1,0 +1,2 @@
+base = "small_array"
+transform = "r90"
