@@ -1,7 +1,9 @@
 Design review findings
 ======================
 
-Each finding of the design review of the first plan is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding is closed only when the part that covers it exists and runs in CI. The others name the part that will cover them and stay open.
+Each finding of the design reviews is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding is closed only when the part that covers it exists and runs in CI. The others name the part that will cover them and stay open.
+
+The findings come from five readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
 
 .. list-table::
    :header-rows: 1
@@ -89,5 +91,95 @@ Each finding of the design review of the first plan is kept here with its failin
      - An analog configuration with no spec row is an error in ``signoff``.
      - moderate
      - The primitives' limits carry the pair's ΔVBE row (binding) and its mismatch spread (stretch).
-     - the bench pair and the rows pair_dvbe and pair_dvbe_3sigma in signoff/tiles.toml
+     - the bench pair and the rows pair_dvbe and pair_dvbe_spread in signoff/tiles.toml
+     - closed
+   * - R1
+     - The 3σ row was written off on copies of the 1:10 pair with nine dummies. An array of 225 Q2 and 450 Q1 units at IC2:IC1 = 10:1 gives σ(ΔVBE) = 0.215 mV and about 2.4 K at 3σ from the array in some 32,000 um2, so the row looks reachable.
+     - serious
+     - The front end's array is sized over emitter ratio and collector-current ratio in a written error budget before any attempt is recorded. hbt_pair stays the library tile. The row uses statistic sigma (at most 1.0 K).
+     - ptat_sizing and error_budget studies against the schematic's Monte Carlo, and spec:error_3sigma (hbt_array and ptat_frontend, not built yet)
+     - open
+   * - R2
+     - The modulator's rows run on bench sources, while it samples VA, VB and VE inside the front end's loop. A front end with an 8 us loop passes every row, and so does the modulator, but joined they convert disturbed voltages.
+     - serious
+     - A bench joins the extracted front end with the sampling network at 100 kHz and holds the sampled VBE and ΔVBE to the settling and offset limits. The nodes get buffers if it fails.
+     - spec:frontend_settling and spec:frontend_offset (sdm_drive study, not run yet)
+     - open
+   * - R3
+     - Every modulator row was at 27 °C and 3.3 V. Switch leakage of 1 nA at 125 °C adds about two counts over 2.56 ms while count_agreement passes.
+     - serious
+     - The settling, decision and charge-injection rows hold at −40, 27 and 125 °C and at 3.0, 3.3 and 3.6 V, and count_agreement runs at the three temperatures.
+     - those sdm rows (sdm blocks, not built yet)
+     - open
+   * - R4
+     - VCE was read only from the DC sweep. A 1 us ramp of VDD to 3.6 V with VPTAT and VE near zero can put more than 3 V across an npn13G2 at every power-up.
+     - serious
+     - Every start-up run records the peak VCE of each npn13G2 over the whole transient, held to 1.6 V.
+     - spec:startup_vce (ptat_frontend, not built yet)
+     - open
+   * - R5
+     - The output had no stated load and no stability row. A 100 pF load at VPTAT can take a 200 kHz loop to about 20° of phase margin while unloaded benches pass.
+     - serious
+     - The load is stated as 0 to 100 pF to VSS, and the stability row holds 45° of phase margin over it at every corner and at −40, 27 and 125 °C.
+     - spec:stability (ptat_frontend, not built yet)
+     - open
+   * - K1
+     - signoff's 3sigma statistic judges mean ± 3σ of the figure against its limits, so pair_dvbe_3sigma, on a ΔVBE of about 60 mV, and error_3sigma could never pass.
+     - serious
+     - pair_dvbe_spread and error_3sigma use statistic sigma, and the signed offset rows carry both limits. The project's copy of the three limits files equals the lock.
+     - ``signoff lock`` in CI, and the stretch row pair_dvbe_spread on the bench pair
+     - closed
+   * - C1
+     - At ss, 125 °C and 3.0 V the collector column has no headroom. A long-channel PMOS load at 450 mV of ID/gm puts the diode node at 1.28 V or lower, and Q1 saturates where line_sensitivity, startup and hbt_vce run.
+     - serious
+     - The sizing code checks the column at that point. A PMOS near 200 mV of ID/gm or amplifier-driven load gates pass it.
+     - the sizing check, and those rows at 3.0 V (ptat_sizing and ptat_frontend, not built yet)
+     - open
+   * - C2
+     - At m = 20 and r = 60 one removed mirror unit moves the slope by −1.25%, inside the ±2% row, so mirror_unit_removed goes uncaught.
+     - serious
+     - The study keeps abs(ln(1 − 1/m)) / ln r at 2% or more plus the corner spread (m up to about 12 with N1 = 3 N2).
+     - the fault mirror_unit_removed with fails = "spec:slope" (not planted yet)
+     - open
+   * - C3
+     - frontend_offset took the phase mean of VA − VB, which the 0.78 pC kick of each ΔVBE sample moves by 1.1 mV while the end-of-phase value is exact.
+     - serious
+     - The figure is the end-of-phase value averaged over the phases, against the same with no sampling network, within ±0.3 mV.
+     - spec:frontend_offset as the lock now writes it (sdm_drive study, not run yet)
+     - open
+   * - C4
+     - One 2 ms start-up transient of about 950 npn13G2 took 34 s, and the start-up rows need 60 of them, at least 34 core-minutes of the CI budget.
+     - serious
+     - The start-up deck is timed on a generated array first, run time is a sizing constraint, and the three starts of a point share one deck. No row or point is dropped.
+     - a timed CI run on two cores (ptat_frontend, not built yet)
+     - open
+   * - C5
+     - The error budget had no term for the resistor string and left out the dummy ring's area, and a true σ of 0.94 K reads above 1.0 K in about a quarter of fixed 40-seed sets.
+     - moderate
+     - The budget carries the string's area term and the dummy ring, and the design aims its predicted σ at 0.8 K or lower.
+     - the error_budget study against the schematic's Monte Carlo (not made yet)
+     - open
+   * - M1
+     - The matching check gave a site to a device by its collector net alone, so a unit whose base was cut or landed on the other base track, or whose emitter floated, still counted.
+     - serious
+     - A unit counts only when its collector, base and emitter are on the nets that the cell's table names for the device, and each failing terminal is named.
+     - tests/test_matching.py, the cases q1_base_slit_metal1 and _metal2, q2_base_slit_metal1 and _metal2, q1_emitter_floats, q2_emitter_floats, q1_base_on_b2 and q2_base_on_b1
+     - closed
+   * - M2
+     - An extra EmWind box merged into a window, doubling its length, still counted as one unit.
+     - moderate
+     - A site is a unit only if its merged window is a box of the leaf's drawn size.
+     - the cases doubled_window and window_one_step
+     - closed
+   * - M3
+     - A mirrored or turned cell failed with "leaf marks are off their terminals" although every rule held.
+     - moderate
+     - Terminals are found at the leaf's own C, B and E marks, so any whole-cell turn passes. A unit turned against the others fails as a rule of its own.
+     - the cases pair_m0, pair_m90, pair_r90, pair_r180, pair_r270, small_array_r90, turned_unit and turned_half
+     - closed
+   * - M4
+     - The E, B1 and B2 labels were never read, and a deleted dummy blamed a Q1 centroid that had not moved. The faults' says strings matched any ring finding.
+     - moderate
+     - Every net of the table must be labelled in the top cell and two table names on one net fail. A centroid finding names only the groups off the centroid that a strict majority of groups agrees on. The says strings name the finding exactly.
+     - the cases port_e_missing, e_label_on_c1, dummies_8 and worst_q1, and the faults dummy_emitter_deleted and guard_ring_broken
      - closed
