@@ -161,6 +161,9 @@ def edit_cell(case, top):
     for edit in case.get("add", []):
         top.shapes(layer(layout, edit["layer"])).insert(site_box(case, edit))
 
+    for edit in case.get("label", []):
+        spot = site_box(case, edit | {"box": edit["at"] * 2})
+        top.shapes(layer(layout, edit["layer"])).insert(db.Text(edit["text"], db.Trans(spot.p1.x, spot.p1.y)))
     for name in case.get("unlabel", []):
         found = [(shapes, shape) for shapes, shape in top_texts(top) if shape.text_string == name]
         assert found, f"no label {name} to remove"

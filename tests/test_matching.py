@@ -127,6 +127,8 @@ def test_built_cells_pass(leaf, tmp_path, capsys):
     code = main(paths)
     out = capsys.readouterr().out
     assert "MATCHING PASS hbt_pair" in out and "MATCHING PASS ptap_ring" in out
+    assert ("ptap_ring: ring VSS is closed and contacted; the cell holds no unit site, "
+            "so enclosure is not judged") in out
     assert code == 0, out
 
 
@@ -145,6 +147,7 @@ MUTANTS = {
                     "to the north, where the other sites have them to the north and the south"),
     "port_e_missing": "FAIL port E (Q1 emitter): no label in the top cell",
     "e_label_on_c1": "FAIL labels C1, E are on one net",
+    "label_off_metal": "FAIL label B1 at (11.600, 12.420) lies on no Metal4 shape",
 }
 
 
