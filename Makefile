@@ -1,14 +1,23 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT ?= klayout
-KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_PATH ?= $(KIT)/libs.tech/klayout
 CELLS := hbt_pair ptap_ring
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAF := build/leaf/npn13G2_unit.gds
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+RUNS := build/signoff-runs
+
+# the netlist script and signoff read the kit from the environment
+export PDK_ROOT
+
+# a recipe that fails leaves no half-made target behind
+.DELETE_ON_ERROR:
 
 .PHONY: all setup leaf gds netlists check matching test signoff clean
 
@@ -23,10 +32,13 @@ $(BIN)/orach-tiles: pyproject.toml
 
 leaf: $(LEAF)
 
+# klayout can exit 0 without running the script, so the leaf is looked for as well
 $(LEAF): src/orach_tiles/devices/npn_leaf.py
+	@test -d $(KIT) || { echo "make: no IHP SG13G2 kit at $(KIT) (PDK_ROOT is $(PDK_ROOT))" >&2; exit 1; }
 	mkdir -p $(dir $@)
+	rm -f $@
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r $< -rd out=$@
-	test -s $@
+	@test -s $@ || { echo "make: klayout wrote no leaf to $@ (KLAYOUT_PATH is $(KLAYOUT_PATH))" >&2; exit 1; }
 
 gds: setup leaf
 	$(BIN)/orach-tiles gds $(CELLS) --out build/gds
@@ -44,9 +56,22 @@ check: test matching
 matching: gds
 	$(BIN)/orach-tiles check $(GDS)
 
+# every configuration runs whole, then the pending list and the last line of each run are printed
 signoff: gds netlists
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	@mkdir -p $(RUNS); status=0; \
+	for config in $(CONFIGS); do \
+	    run=$(RUNS)/$$(basename $$config .toml); rm -f $$run.failed; \
+	    echo "signoff run $$config"; \
+	    { signoff run $$config 2>&1 || echo $$? > $$run.failed; } | tee $$run.log; \
+	    [ ! -e $$run.failed ] || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	echo "sign-off verdicts:"; \
+	for config in $(CONFIGS); do \
+	    run=$(RUNS)/$$(basename $$config .toml); \
+	    verdict=$$(tail -n 1 $$run.log); echo "$$config: $${verdict:-signoff run printed nothing}"; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
