@@ -2,23 +2,39 @@
 
 import argparse
 import sys
+import traceback
 
 
 def _gds(arguments):
     from .build import write_cell
     from .primitives import CELLS
     names = arguments.cells or sorted(CELLS)
+
+    # every name before the first file, so that a typo writes nothing
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        print(f"orach-tiles: no cell {', '.join(unknown)}; cells are {', '.join(sorted(CELLS))}", file=sys.stderr)
+        return 2
+
     for name in names:
-        if name not in CELLS:
-            print(f"orach-tiles: no cell {name}; cells are {', '.join(sorted(CELLS))}", file=sys.stderr)
-            return 2
-        print(write_cell(name, arguments.out))
+        try:
+            print(write_cell(name, arguments.out))
+        except (OSError, ValueError, RuntimeError) as error:
+            print(f"orach-tiles: {name} not written: {error}", file=sys.stderr)
+            return 1
     return 0
 
 
 def _check(arguments):
-    from .checks.matching import main as check_main
-    return check_main(arguments.gds, table=arguments.table)
+    from .checks.matching import UNREADABLE, main as check_main
+
+    # a crash must not read as exit 1, which means a broken rule
+    try:
+        return check_main(arguments.gds, table=arguments.table)
+    except Exception:
+        traceback.print_exc()
+        print("orach-tiles: the matching check stopped before a verdict", file=sys.stderr)
+        return UNREADABLE
 
 
 def main(argv=None):
