@@ -9,7 +9,18 @@ make        # installs the package, builds every layout and netlist, runs the ch
 make test   # runs the tests
 ```
 
-The Makefile targets are setup, leaf, gds, netlists, check, test and signoff, and `make` alone runs them in that order. The package is installed into .venv from PyPI (klayout, numpy, pytest). The PDK is read from $PDK_ROOT/ihp-sg13g2, and KLayout, xschem, Magic, netgen and ngspice must be on the path.
+The Makefile targets are setup, leaf, gds, netlists, check, test and signoff, and `make` alone runs them in that order. The package is installed into .venv from PyPI (klayout, numpy, pytest). The PDK is read from $PDK_ROOT/ihp-sg13g2, with PDK_ROOT set to /opt/pdk when it is not in the environment, and KLayout, xschem, Magic, netgen and ngspice must be on the path. KLAYOUT_PATH defaults to the kit's libs.tech/klayout folder.
+
+`make` ends with the sign-off runs. Each configuration is run whole, then signoff/pending is printed, and the last lines give the verdict of every configuration as the last line of its run, for example:
+
+```
+sign-off verdicts:
+signoff/tiles.toml: SIGNOFF OPEN tiles (not signed off): ...
+```
+
+When a run fails, make adds its own error line after the verdicts. The full output of each run is kept in build/signoff-runs/CONFIG.log. CI (.ci/run) ends with the same target.
+
+A step that cannot find the kit stops with a message that names the folder it looked in. The leaf step checks for $PDK_ROOT/ihp-sg13g2 before it calls KLayout, and the leaf script reports each KLAYOUT_PATH folder when the SG13_dev library is not loaded. The netlist script checks PDK_ROOT and the kit's xschemrc before it calls xschem, and prints the end of the xschem log when xschem fails, writes no .subckt or leaves a symbol unresolved. A target whose recipe fails is deleted, so an empty leaf or netlist never counts as built.
 
 ## Sign-off
 
@@ -32,7 +43,17 @@ signoff/pending lists every item that may still stand open: a figure not yet met
 
 | command | purpose |
 |---|---|
-| `orach-tiles gds [CELL ...]` | writes build/gds/CELL.gds |
-| `orach-tiles check GDS ...` | matching check: unit-site centroids, dummy counts and guard rings |
+| `orach-tiles gds [CELL ...] [--out FOLDER]` | writes FOLDER/CELL.gds (default build/gds), every cell when none is named |
+| `orach-tiles check GDS ... [--table CELL]` | matching check: unit-site centroids, dummy counts and guard rings |
 
-The matching check works from the drawn geometry and its connectivity and compares it with the matching table of the cell. It prints one line per finding and ends with MATCHING PASS or MATCHING FAIL.
+Paths are taken relative to the current folder. `orach-tiles gds` checks every cell name before it writes anything, and an unknown name stops it with exit code 2 and the list of cells. A cell that cannot be built or written stops it with exit code 1. Each GDS is written to a temporary file in the same folder and then renamed, so a failed write leaves the previous file as it was. The leaf is read from build/leaf/npn13G2_unit.gds under the current folder, or from $ORACH_LEAF.
+
+The matching check works from the drawn geometry and its connectivity and compares it with the matching table of the cell. It prints one line per finding and ends with MATCHING PASS or MATCHING FAIL for each file. The table is the one of the GDS's top cell unless --table names another cell.
+
+| exit code | meaning |
+|---|---|
+| 0 | every file passes |
+| 1 | a file breaks a matching rule |
+| 2 | a file cannot be read (missing, garbled, not one top cell) or the check stopped before a verdict |
+
+Exit code 2 takes precedence over 1 when several files are checked.
