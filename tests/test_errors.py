@@ -22,6 +22,12 @@ def run(command, cwd, env=None, drop=()):
     return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True, timeout=TIMEOUT)
 
 
+def make(arguments, cwd, env=None, drop=()):
+    # a make that runs these tests passes its own level and flags down, which changes what make prints
+    inherited = ["MAKEFLAGS", "MAKELEVEL", "MFLAGS", "MAKEOVERRIDES"]
+    return run(["make"] + arguments, cwd, env, drop=list(drop) + inherited)
+
+
 def copy_repo(folder):
     copy = folder / "repo"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(
@@ -46,7 +52,7 @@ def test_make_without_the_kit_names_its_folder(tmp_path):
     script.touch()
 
     kit = tmp_path / "nokit" / "ihp-sg13g2"
-    result = run(["make"], repo, os.environ | {"PDK_ROOT": str(tmp_path / "nokit")}, drop=["KLAYOUT_PATH"])
+    result = make([], repo, os.environ | {"PDK_ROOT": str(tmp_path / "nokit")}, drop=["KLAYOUT_PATH"])
     assert result.returncode != 0
     assert f"no IHP SG13G2 kit at {kit}" in result.stderr
     assert "klayout" not in result.stdout
@@ -55,7 +61,7 @@ def test_make_without_the_kit_names_its_folder(tmp_path):
 
 def test_make_defaults_to_the_machine_kit(tmp_path):
     repo = copy_repo(tmp_path)
-    result = run(["make", "-n", "build/leaf/npn13G2_unit.gds"], repo, drop=["PDK_ROOT", "KLAYOUT_PATH"])
+    result = make(["-n", "build/leaf/npn13G2_unit.gds"], repo, drop=["PDK_ROOT", "KLAYOUT_PATH"])
     assert result.returncode == 0, result.stderr
     assert "KLAYOUT_PATH=/opt/pdk/ihp-sg13g2/libs.tech/klayout" in result.stdout
 
@@ -72,7 +78,7 @@ def test_make_leaf_with_wrong_klayout_path_leaves_no_leaf(tmp_path):
 
     wrong = tmp_path / "nokit" / "ihp-sg13g2" / "libs.tech" / "klayout"
     env = os.environ | {"PDK_ROOT": str(KIT_ROOT), "KLAYOUT_PATH": str(wrong)}
-    result = run(["make", "leaf"], repo, env)
+    result = make(["leaf"], repo, env)
     assert result.returncode != 0
     assert "npn_leaf: the kit's SG13_dev library is not loaded" in result.stderr
     assert f"KLAYOUT_PATH folder {wrong} does not exist" in result.stderr
@@ -84,7 +90,7 @@ def test_make_leaf_fails_when_klayout_writes_nothing(tmp_path):
     repo = copy_repo(tmp_path)
 
     # a klayout stand-in that exits 0 and writes nothing
-    result = run(["make", "leaf", "KLAYOUT=true"], repo, os.environ | {"PDK_ROOT": str(KIT_ROOT)})
+    result = make(["leaf", "KLAYOUT=true"], repo, os.environ | {"PDK_ROOT": str(KIT_ROOT)})
     assert result.returncode != 0
     assert "klayout wrote no leaf to build/leaf/npn13G2_unit.gds" in result.stderr
     assert not (repo / "build" / "leaf" / "npn13G2_unit.gds").exists()
@@ -92,7 +98,7 @@ def test_make_leaf_fails_when_klayout_writes_nothing(tmp_path):
 
 def test_make_ends_with_the_signoff_verdicts(tmp_path):
     repo = copy_repo(tmp_path)
-    result = run(["make", "-n", "signoff"], repo)
+    result = make(["-n", "signoff"], repo)
     assert result.returncode == 0, result.stderr
     recipe = result.stdout
     assert recipe.index("signoff run $config") < recipe.index("cat signoff/pending")
