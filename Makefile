@@ -13,7 +13,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RUNS := build/signoff-runs
 
-# the netlist script and signoff read the kit from the environment
+# the netlist script reads the kit from the environment
 export PDK_ROOT
 
 # a recipe that fails leaves no half-made target behind
