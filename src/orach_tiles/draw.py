@@ -2,8 +2,9 @@
 
 import klayout.db as db
 
-from .tech import LAYERS, METALS, RULES, VIAS, box, layer, units
+from .tech import CUT_RULES, LAYERS, METALS, RULES, VIAS, box, layer, units
 
+# via stack pads, square and large enough for Mn.d
 STACK_PAD = 0.4
 
 
@@ -11,14 +12,21 @@ def rect(cell, name, x1, y1, x2, y2):
     cell.shapes(layer(cell.layout(), name)).insert(box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
+def pad_half(lower, upper):
+    """Half the side of the smallest square pads on both metals of a cut."""
+    width, below, above = (RULES[name] for name in CUT_RULES[VIAS[lower, upper]])
+    return width / 2 + max(below, above)
+
+
 def via(cell, lower, upper, x, y, pad=None):
     """One cut between two metals, centred on (x, y), with endcap enclosure on every side."""
-    size = RULES["V1.a"]
-    half = size / 2
-    pad = (pad or size + 2 * RULES["V1.c1"]) / 2
-    rect(cell, VIAS[lower, upper], x - half, y - half, x + half, y + half)
-    rect(cell, lower, x - pad, y - pad, x + pad, y + pad)
-    rect(cell, upper, x - pad, y - pad, x + pad, y + pad)
+    cut = VIAS[lower, upper]
+    width, below, above = (RULES[name] for name in CUT_RULES[cut])
+    half = width / 2
+    rect(cell, cut, x - half, y - half, x + half, y + half)
+    for metal, enclosure in ((lower, below), (upper, above)):
+        side = pad / 2 if pad else half + enclosure
+        rect(cell, metal, x - side, y - side, x + side, y + side)
 
 
 def via_stack(cell, lower, upper, x, y):

@@ -42,14 +42,25 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
         ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
 
+# rules of each cut: width, endcap enclosure by the metal below and by the metal above
+# (Via2 to Via4 share the Via(n) rules of the layout rules)
+CUT_RULES = {
+    "Via1": ("V1.a", "V1.c1", "Mn.c1"),
+    "Via2": ("Vn.a", "Vn.c1", "Mn.c1"),
+    "Via3": ("Vn.a", "Vn.c1", "Mn.c1"),
+    "Via4": ("Vn.a", "Vn.c1", "Mn.c1"),
+}
+
 # rule values, named after the layout rules
 RULES = {
+    "NW.a": 0.62, "NW.e": 0.24,
+    "NBL.a": 1.00,
     "Act.a": 0.15, "Act.b": 0.21,
-    "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.c": 0.07,
+    "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.b1": 0.20, "Cnt.c": 0.07,
     "Cnt.g2": 0.09,
     "pSD.a": 0.31, "pSD.c1": 0.03,
     "M1.a": 0.16, "M1.b": 0.18, "M1.c1": 0.05, "M1.e": 0.22,
-    "Mn.a": 0.20, "Mn.b": 0.21, "Mn.c1": 0.05, "Mn.e": 0.24,
+    "Mn.a": 0.20, "Mn.b": 0.21, "Mn.c1": 0.05, "Mn.d": 0.144, "Mn.e": 0.24,
     "V1.a": 0.19, "V1.b": 0.22, "V1.c1": 0.05,
     "Vn.a": 0.19, "Vn.b": 0.22, "Vn.c1": 0.05,
     "npnG2.c": 0.20, "npnG2.e": 0.27,

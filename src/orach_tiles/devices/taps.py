@@ -1,11 +1,16 @@
 """Substrate and well taps drawn from the layout rules."""
 
 from ..draw import label, rect
-from ..tech import RULES
+from ..tech import GRID, RULES
 
 TAP_WIDTH = 0.62
-CONTACT_PITCH = 0.36
-PSD_MARGIN = 0.2
+
+# Contacts in a row are spread at Cnt.b1, the array spacing, rather than Cnt.b, so that
+# snapping each one to the grid can't bring two closer than Cnt.b.
+CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b1"]
+
+# the pSD of a p+ ring overhangs its active as the npn13G2's own substrate tie does
+PSD_MARGIN = RULES["npnG2.c"]
 
 
 def _contacts_along(cell, x1, y1, x2, y2):
@@ -19,7 +24,7 @@ def _contacts_along(cell, x1, y1, x2, y2):
     step = usable / (count - 1) if count > 1 else 0
     for index in range(count):
         along = start + RULES["Cnt.c"] + size / 2 + index * step
-        along = round(along / 0.005) * 0.005
+        along = round(along / GRID) * GRID
         if horizontal:
             rect(cell, "Cont", along - size / 2, centre - size / 2, along + size / 2, centre + size / 2)
         else:
