@@ -19,13 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases")
 LEAF_GDS = ROOT / "build" / "leaf" / "npn13G2_unit.gds"
 
-# leaf terminals, relative to the emitter window
-COLLECTOR_Y = 1.13
-BASE_Y = -1.14
-DUMMY_TIE = (-0.35, -1.26, 0.35, 1.25)
 RAIL = (0.2, 0.7)
 
-PITCH = (5.8, 6.21)
 RING_MARGIN = 1.0
 GAP = 1.0
 COLLECTORS = {"A": "C1", "B": "C2"}
@@ -45,7 +40,7 @@ def leaf():
         if not LEAF_GDS.exists():
             pytest.fail(f"klayout wrote no {LEAF_GDS}: {run.stdout} {run.stderr}")
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(npn, "LEAF_GDS", LEAF_GDS)
+        patch.setenv("ORACH_LEAF", str(LEAF_GDS))
         yield LEAF_GDS
 
 
@@ -85,7 +80,9 @@ def build_case(name, folder):
     layout.dbu = DBU
     ensure_layers(layout)
     top = layout.create_cell(name)
-    pitch_x, pitch_y = case.get("pitch", PITCH)
+    pitch_x, pitch_y = case.get("pitch", npn.pitch())
+    terminals = npn.terminals()
+    collector, base, emitter = terminals["collector"], terminals["base"], terminals["emitter"]
     moves = {tuple(move["site"]): (move.get("dx", 0.0), move.get("dy", 0.0)) for move in case.get("move", [])}
 
     # unit sites, rows from the bottom
@@ -99,11 +96,11 @@ def build_case(name, folder):
             npn.place_leaf(top, x, y)
             extent += npn.leaf(layout).bbox().moved(units(x), units(y))
             if letter == "D":
-                rect(top, "Metal1", x + DUMMY_TIE[0], y + DUMMY_TIE[1], x + DUMMY_TIE[2], y + DUMMY_TIE[3])
+                rect(top, "Metal1", x + emitter[0], y + base[1], x + emitter[2], y + collector[3])
                 text(top, "VSS", x, y)
             else:
-                text(top, COLLECTORS[letter], x, y + COLLECTOR_Y)
-                text(top, "B" + COLLECTORS[letter], x, y + BASE_Y)
+                text(top, COLLECTORS[letter], x, y + (collector[1] + collector[3]) / 2)
+                text(top, "B" + COLLECTORS[letter], x, y + (base[1] + base[3]) / 2)
                 text(top, "E", x, y)
 
     if case.get("ring", "closed") != "none":

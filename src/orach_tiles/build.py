@@ -5,16 +5,15 @@ from pathlib import Path
 import klayout.db as db
 
 from .draw import ensure_layers
-from .primitives import CELLS
+from .primitives import build
 from .tech import DBU
 
 
 def write_cell(name, folder):
-    module = CELLS[name]
     layout = db.Layout()
     layout.dbu = DBU
     ensure_layers(layout)
-    cell = module.build(layout)
+    cell = build(name, layout)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.gds"

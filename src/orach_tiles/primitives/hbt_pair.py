@@ -2,13 +2,11 @@
 
 import klayout.db as db
 
-from ..devices.npn import place_leaf
-from ..draw import label, rect, via, via_stack
-from ..devices.taps import TAP_WIDTH
-from .ptap_ring import make_ring
+from ..devices import npn
+from ..devices.taps import TAP_WIDTH, ptap_ring
+from ..draw import label, pad_half, rect, via, via_stack
 
 NAME = "hbt_pair"
-PORTS = ["C1", "C2", "B1", "B2", "E", "VSS"]
 
 # rows from the bottom; A is a Q1 unit, B is Q2's single unit, D a dummy, '.' no site
 PATTERN = [
@@ -28,21 +26,19 @@ MATCHING = {
     "dummy_net": "VSS",
 }
 
-# unit pitch with neighbouring substrate ties overlapping (npnG2.f)
-PITCH_X = 5.8
-PITCH_Y = 6.21
-
-# leaf terminals, relative to the emitter window
-LEAF_LEFT, LEAF_RIGHT = -3.35, 3.35
-LEAF_BOTTOM, LEAF_TOP = -3.33, 3.78
-COLLECTOR_BAR = (-0.925, 1.01, 0.925, 1.25)
-BASE_BAR = (-0.975, -1.26, 0.975, -1.02)
-EMITTER_M1 = (-0.35, -0.785, 0.35, 0.77)
-
+# riser columns either side of the emitter, and the via that each riser ends in
 COLLECTOR_X, BASE_X = -0.6, 0.6
 RISER_Y = 1.5
+RISER_HALF = 0.2
+RISER_END = 0.25
 JOG_MIN = 0.4
+JOG_HALF = 0.15
+
+# Metal2 to Metal3 vias on the leaf's emitter pad, above and below the window
+EMITTER_VIAS = (-0.2, 0.21)
+
 TRACK_WIDTH = 0.3
+TRACK_INSET = 0.5
 STRIP_HALF = 0.45
 
 # horizontal Metal3 tracks in the band above each row, in um above its emitters
@@ -54,7 +50,11 @@ RIGHT_TRUNKS = ["C2", "B2", "VSS"]
 TRUNK_WIDTH = 0.5
 TRUNK_PITCH = 1.0
 TRUNK_GAP = 0.8
+TRUNK_OVERHANG = 0.3
+TRUNK_FOOT = 0.15
+LABEL_LENGTH = 1.0
 RING_GAP = 1.0
+RING_CELL = "ptap_ring"
 
 COLLECTOR_OF = {"A": "C1", "B": "C2", "D": "VSS"}
 BASE_OF = {"A": "B1", "B": "B2"}
@@ -65,30 +65,30 @@ def sites():
     return [(column, row, kind) for row, line in enumerate(PATTERN) for column, kind in enumerate(line) if kind != "."]
 
 
-def origin(column, row):
-    return column * PITCH_X, row * PITCH_Y
-
-
-def array_box():
+def array_box(layout=None):
+    left, bottom, right, top = npn.outline(layout)
+    step_x, step_y = npn.pitch(layout)
     columns, rows = len(PATTERN[0]), len(PATTERN)
-    return (LEAF_LEFT, LEAF_BOTTOM, (columns - 1) * PITCH_X + LEAF_RIGHT, (rows - 1) * PITCH_Y + LEAF_TOP)
+    return (left, bottom, (columns - 1) * step_x + right, (rows - 1) * step_y + top)
 
 
-def trunk_x(net):
-    left, _, right, _ = array_box()
+def trunk_x(net, array):
+    left, _, right, _ = array
     if net in LEFT_TRUNKS:
         return left - TRUNK_GAP - TRUNK_PITCH * LEFT_TRUNKS.index(net)
     return right + TRUNK_GAP + TRUNK_PITCH * RIGHT_TRUNKS.index(net)
 
 
-def ring_box():
-    left, bottom, right, top = array_box()
+def footprint(layout=None):
+    """The box in um that the guard ring must enclose: the array, its trunks and RING_GAP."""
+    array = array_box(layout)
+    _, bottom, _, top = array
     half = TRUNK_WIDTH / 2
-    return (trunk_x(LEFT_TRUNKS[-1]) - half - RING_GAP, bottom - RING_GAP,
-            trunk_x(RIGHT_TRUNKS[-1]) + half + RING_GAP, top + RING_GAP)
+    return (trunk_x(LEFT_TRUNKS[-1], array) - half - RING_GAP, bottom - RING_GAP,
+            trunk_x(RIGHT_TRUNKS[-1], array) + half + RING_GAP, top + RING_GAP)
 
 
-def _tracks():
+def _tracks(step_y):
     """{net: [y of each Metal3 track]} for collectors, bases and the dummies' tie."""
     found = {}
     for row in range(-1, len(PATTERN)):
@@ -97,77 +97,91 @@ def _tracks():
         nets = {COLLECTOR_OF[kind] for kind in here if kind in COLLECTOR_OF}
         nets |= {BASE_OF[kind] for kind in above if kind in BASE_OF}
         for net in nets:
-            found.setdefault(net, []).append(row * PITCH_Y + SLOTS[net])
+            found.setdefault(net, []).append(row * step_y + SLOTS[net])
     return found
 
 
-def _connect_site(cell, x, y, kind):
+def _connect_site(cell, x, y, kind, terminals, step_y):
+    collector, base, emitter = terminals["collector"], terminals["base"], terminals["emitter"]
+    lower_pad = pad_half("Metal1", "Metal2")
+    upper_pad = pad_half("Metal2", "Metal3")
+
     # collector riser and jog up to its track
     net = COLLECTOR_OF[kind]
-    rect(cell, "Metal1", x + COLLECTOR_X - 0.2, y + COLLECTOR_BAR[1], x + COLLECTOR_X + 0.2, y + RISER_Y + 0.25)
-    via(cell, "Metal1", "Metal2", x + COLLECTOR_X, y + RISER_Y)
+    column = x + COLLECTOR_X
+    rect(cell, "Metal1", column - RISER_HALF, y + collector[1], column + RISER_HALF, y + RISER_Y + RISER_END)
+    via(cell, "Metal1", "Metal2", column, y + RISER_Y)
     track = y + SLOTS[net]
-    top = max(track + 0.145, y + RISER_Y + JOG_MIN)
-    rect(cell, "Metal2", x + COLLECTOR_X - 0.15, y + RISER_Y - 0.145, x + COLLECTOR_X + 0.15, top)
-    via(cell, "Metal2", "Metal3", x + COLLECTOR_X, track)
+    top = max(track + upper_pad, y + RISER_Y + JOG_MIN)
+    rect(cell, "Metal2", column - JOG_HALF, y + RISER_Y - lower_pad, column + JOG_HALF, top)
+    via(cell, "Metal2", "Metal3", column, track)
 
     if kind == "D":
         # a dummy has collector, base and emitter joined on Metal1
-        rect(cell, "Metal1", x + EMITTER_M1[0], y + BASE_BAR[1], x + EMITTER_M1[2], y + COLLECTOR_BAR[3])
+        rect(cell, "Metal1", x + emitter[0], y + base[1], x + emitter[2], y + collector[3])
         return
 
     # base riser and jog down to its track in the band below
     net = BASE_OF[kind]
-    rect(cell, "Metal1", x + BASE_X - 0.2, y - RISER_Y - 0.25, x + BASE_X + 0.2, y + BASE_BAR[3])
-    via(cell, "Metal1", "Metal2", x + BASE_X, y - RISER_Y)
-    track = y - PITCH_Y + SLOTS[net]
-    rect(cell, "Metal2", x + BASE_X - 0.15, track - 0.145, x + BASE_X + 0.15, y - RISER_Y + 0.145)
-    via(cell, "Metal2", "Metal3", x + BASE_X, track)
+    column = x + BASE_X
+    rect(cell, "Metal1", column - RISER_HALF, y - RISER_Y - RISER_END, column + RISER_HALF, y + base[3])
+    via(cell, "Metal1", "Metal2", column, y - RISER_Y)
+    track = y - step_y + SLOTS[net]
+    rect(cell, "Metal2", column - JOG_HALF, track - upper_pad, column + JOG_HALF, y - RISER_Y + lower_pad)
+    via(cell, "Metal2", "Metal3", column, track)
 
     # emitter pad up to the row's Metal3 strip
-    via(cell, "Metal2", "Metal3", x, y - 0.2)
-    via(cell, "Metal2", "Metal3", x, y + 0.21)
+    for offset in EMITTER_VIAS:
+        via(cell, "Metal2", "Metal3", x, y + offset)
 
 
 def build(layout):
     cell = layout.create_cell(NAME)
-    left, bottom, right, top = array_box()
+    npn.leaf(layout)
+    terminals = npn.terminals(layout)
+    step_x, step_y = npn.pitch(layout)
+    array = array_box(layout)
+    left, bottom, right, top = array
     for column, row, kind in sites():
-        x, y = origin(column, row)
-        place_leaf(cell, x, y)
-        _connect_site(cell, x, y, kind)
+        x, y = column * step_x, row * step_y
+        npn.place_leaf(cell, x, y)
+        _connect_site(cell, x, y, kind, terminals, step_y)
 
     # Metal3 tracks and emitter strips, each reaching its trunk
     half = TRACK_WIDTH / 2
     spans = {}
-    for net, heights in _tracks().items():
+    for net, heights in _tracks(step_y).items():
+        trunk = trunk_x(net, array)
         for height in heights:
             spans.setdefault(net, []).append(height)
-            start = min(trunk_x(net) - TRUNK_WIDTH / 2, left + 0.5)
-            end = max(trunk_x(net) + TRUNK_WIDTH / 2, right - 0.5)
+            start = min(trunk - TRUNK_WIDTH / 2, left + TRACK_INSET)
+            end = max(trunk + TRUNK_WIDTH / 2, right - TRACK_INSET)
             rect(cell, "Metal3", start, height - half, end, height + half)
-            via(cell, "Metal3", "Metal4", trunk_x(net), height)
+            via(cell, "Metal3", "Metal4", trunk, height)
     for row, line in enumerate(PATTERN):
         if not set(line) & set(BASE_OF):
             continue
-        height = row * PITCH_Y
-        rect(cell, "Metal3", trunk_x("E") - TRUNK_WIDTH / 2, height - STRIP_HALF, right - 0.5, height + STRIP_HALF)
-        via(cell, "Metal3", "Metal4", trunk_x("E"), height)
+        height = row * step_y
+        trunk = trunk_x("E", array)
+        rect(cell, "Metal3", trunk - TRUNK_WIDTH / 2, height - STRIP_HALF, right - TRACK_INSET, height + STRIP_HALF)
+        via(cell, "Metal3", "Metal4", trunk, height)
         spans.setdefault("E", []).append(height)
 
     # Metal4 trunks, each labelled as its port
-    ring = ring_box()
+    ring = footprint(layout)
     for net, heights in spans.items():
-        x = trunk_x(net)
-        low, high = min(heights) - 0.3, max(heights) + 0.3
+        x = trunk_x(net, array)
+        low, high = min(heights) - TRUNK_OVERHANG, max(heights) + TRUNK_OVERHANG
         if net == "VSS":
             # down to the guard ring's centre line
             low = ring[1] - TAP_WIDTH / 2
             via_stack(cell, "Metal1", "Metal4", x, low)
-            low -= 0.15
+            low -= TRUNK_FOOT
         rect(cell, "Metal4", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
-        label(cell, "Metal4", net, x - TRUNK_WIDTH / 2, max(low, high - 1.0), x + TRUNK_WIDTH / 2, high)
+        label(cell, "Metal4", net, x - TRUNK_WIDTH / 2, max(low, high - LABEL_LENGTH), x + TRUNK_WIDTH / 2, high)
 
-    ring_cell = make_ring(layout, ring)
+    # guard ring on VSS, its own cell as in ptap_ring
+    ring_cell = layout.create_cell(RING_CELL)
+    ptap_ring(ring_cell, *ring, net="VSS")
     cell.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans()))
     return cell
