@@ -9,7 +9,7 @@ make        # installs the package, builds every layout and netlist, runs the ch
 make test   # runs the tests
 ```
 
-The Makefile targets are setup, leaf, gds, netlists, check, test and signoff, and `make` alone runs them in that order. The package is installed into .venv from PyPI (klayout, numpy, pytest). The PDK is read from $PDK_ROOT/ihp-sg13g2, and KLayout, xschem, Magic, netgen and ngspice must be on the path.
+The Makefile targets are setup, leaf, gds, netlists, check, test and signoff, and `make` alone runs them in that order. The package is installed into .venv from PyPI (klayout and pytest). The PDK is read from $PDK_ROOT/ihp-sg13g2, and KLayout, xschem, Magic, netgen and ngspice must be on the path.
 
 ## Sign-off
 
