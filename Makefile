@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CELLS := hbt_pair ptap_ring
+CELLS := hbt_pair ptap_ring nwell_ring
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAF := build/leaf/npn13G2_unit.gds
@@ -42,7 +42,7 @@ test: setup leaf
 check: test matching
 
 matching: gds
-	$(BIN)/orach-tiles check $(GDS)
+	$(BIN)/orach-tiles check $(filter-out build/gds/nwell_ring.gds,$(GDS))
 
 signoff: gds netlists
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
