@@ -71,7 +71,7 @@ def test_terminals_match_the_pin_bars(leaf):
     below = [pin for pin in pins if pin.top <= window.bottom]
     assert len(above) == 1 and len(below) == 1
     for name, pin in (("collector", above[0]), ("base", below[0])):
-        expected = tuple(round(value * layout.dbu, 4) for value in
+        expected = tuple(round(value * layout.dbu, npn.PLACES) for value in
                          (pin.left - centre.x, pin.bottom - centre.y, pin.right - centre.x, pin.top - centre.y))
         assert terminals[name] == expected
 
@@ -84,7 +84,7 @@ def test_pitch_is_the_tie_frame_less_one_rail(leaf):
     outer = frame.bbox()
     hole = db.Polygon(list(frame.each_point_hole(0))).bbox()
     rail = hole.left - outer.left
-    expected = (round((outer.width() - rail) * layout.dbu, 4), round((outer.height() - rail) * layout.dbu, 4))
+    expected = (round((outer.width() - rail) * layout.dbu, npn.PLACES), round((outer.height() - rail) * layout.dbu, npn.PLACES))
     assert npn.pitch() == expected == OLD_PITCH
 
 

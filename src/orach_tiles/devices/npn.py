@@ -13,6 +13,9 @@ LEAF_FILE = Path("build") / "leaf" / "npn13G2_unit.gds"
 # the leaf's TEXT marks on its terminals
 MARKS = {"C": "collector", "B": "base", "E": "emitter"}
 
+# decimal places kept of a length in um, finer than the database unit
+PLACES = 4
+
 
 def leaf_path():
     """$ORACH_LEAF, or the leaf under the repository that holds this package."""
@@ -66,8 +69,8 @@ def _window(source, cell):
 
 def _um(source, box, centre):
     scale = source.dbu
-    return (round((box.left - centre.x) * scale, 4), round((box.bottom - centre.y) * scale, 4),
-            round((box.right - centre.x) * scale, 4), round((box.top - centre.y) * scale, 4))
+    return (round((box.left - centre.x) * scale, PLACES), round((box.bottom - centre.y) * scale, PLACES),
+            round((box.right - centre.x) * scale, PLACES), round((box.top - centre.y) * scale, PLACES))
 
 
 def terminals(layout=None):
@@ -124,7 +127,7 @@ def pitch(layout=None):
                       (hole.top - outer.bottom, outer.top - hole.bottom)):
         if near != far:
             raise ValueError(f"leaf {LEAF}: the rails of its substrate tie differ in width, so it can't abut itself")
-        steps.append(round(near * source.dbu, 4))
+        steps.append(round(near * source.dbu, PLACES))
     return tuple(steps)
 
 
