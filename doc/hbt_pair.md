@@ -62,7 +62,7 @@ DRC, LVS and extraction pass on hbt_pair in `signoff run signoff/tiles.toml`. Th
 
 ## Guard ring
 
-ptap_ring is drawn by src/orach_tiles/devices/taps.py as four strips of p+ active, 0.62 um wide, each with one row of contacts spread along its whole length and covered by Metal1, and pSD 0.2 um beyond the active on both edges. Its inner edge lies 1 um outside the array and the trunks. The VSS trunk reaches the ring through a via stack at the bottom side. The centre emitter lies 16.75 um from the inner edge of the nearest side of the ring, worked out from ring_box in the generator (LU.b allows 20 um, and the kit's DRC deck passes).
+ptap_ring is drawn by src/orach_tiles/devices/taps.py as four strips of p+ active, 0.62 um wide, each with one row of contacts spread along its whole length and covered by Metal1, and pSD 0.2 um beyond the active on both edges. Its inner edge lies 1 um outside the array and the trunks. The VSS trunk reaches the ring through a via stack at the bottom side. The centre emitter lies 16.75 um from the inner edge of the nearest side of the ring, worked out from the footprint that the generator gives the ring (LU.b allows 20 um, and the kit's DRC deck passes).
 
 The ring cell is signed off on its own in DRC and extraction. signoff's LVS refuses an analog cell with no device in its schematic, so ptap_ring's LVS stands open as a 'tool:' row of signoff/pending. The matching check's ring closure on ptap_ring.gds and the LVS of hbt_pair, which contains the ring, stand in for it.
 
