@@ -27,7 +27,7 @@ def leaf_path():
 def _read_leaf():
     path = leaf_path()
     if not path.is_file():
-        raise FileNotFoundError(f"npn13G2 leaf {path} is missing; run 'make leaf' or set ORACH_LEAF")
+        raise FileNotFoundError(f"{path} is missing; run 'make leaf' first or set ORACH_LEAF")
     source = db.Layout()
     source.read(str(path))
     if not source.has_cell(LEAF):
