@@ -19,13 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases")
 LEAF_GDS = ROOT / "build" / "leaf" / "npn13G2_unit.gds"
 
-# leaf terminals, relative to the emitter window
-COLLECTOR_Y = 1.13
-BASE_Y = -1.14
-DUMMY_TIE = (-0.35, -1.26, 0.35, 1.25)
 RAIL = (0.2, 0.7)
 
-PITCH = (5.8, 6.21)
 RING_MARGIN = 1.0
 GAP = 1.0
 COLLECTORS = {"A": "C1", "B": "C2"}
@@ -48,7 +43,7 @@ def leaf():
         if not LEAF_GDS.exists():
             pytest.fail(f"klayout wrote no {LEAF_GDS}: {run.stdout} {run.stderr}")
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(npn, "LEAF_GDS", LEAF_GDS)
+        patch.setenv("ORACH_LEAF", str(LEAF_GDS))
         yield LEAF_GDS
 
 
@@ -88,7 +83,9 @@ def build_case(name, folder):
     layout.dbu = DBU
     ensure_layers(layout)
     top = layout.create_cell(name)
-    pitch_x, pitch_y = case.get("pitch", PITCH)
+    pitch_x, pitch_y = case.get("pitch", npn.pitch())
+    terminals = npn.terminals()
+    collector, base, emitter = terminals["collector"], terminals["base"], terminals["emitter"]
     moves = {tuple(move["site"]): (move.get("dx", 0.0), move.get("dy", 0.0)) for move in case.get("move", [])}
     turns = {tuple(turn["site"]): TURNS[turn["to"]] for turn in case.get("turn", [])}
 
@@ -105,11 +102,13 @@ def build_case(name, folder):
             top.insert(db.CellInstArray(unit.cell_index(), turn))
             extent += unit.bbox().transformed(turn)
             if letter == "D":
-                tie = turn * box(*DUMMY_TIE)
+                tie = turn * box(emitter[0], base[1], emitter[2], collector[3])
                 rect(top, "Metal1", tie.left * DBU, tie.bottom * DBU, tie.right * DBU, tie.top * DBU)
                 text(top, "VSS", x, y)
             else:
-                for name, height in ((COLLECTORS[letter], COLLECTOR_Y), (BASES[letter], BASE_Y), ("E", 0.0)):
+                heights = {COLLECTORS[letter]: (collector[1] + collector[3]) / 2,
+                           BASES[letter]: (base[1] + base[3]) / 2, "E": 0.0}
+                for name, height in heights.items():
                     point = turn * db.Point(0, units(height))
                     text(top, name, point.x * DBU, point.y * DBU)
 
@@ -134,7 +133,7 @@ def build_case(name, folder):
 
 def site_box(case, edit):
     """An edit's box in dbu, given relative to the emitter centre of its site (column, row)."""
-    pitch_x, pitch_y = case.get("pitch", PITCH)
+    pitch_x, pitch_y = case.get("pitch", npn.pitch())
     column, row = edit.get("site", (0, 0))
     x1, y1, x2, y2 = edit["box"]
     x, y = column * pitch_x, row * pitch_y
