@@ -123,10 +123,10 @@ def test_garbled_file_fails(case, tmp_path, capsys):
 
 
 def test_built_cells_pass(leaf, tmp_path, capsys):
-    paths = [str(write_cell(name, tmp_path)) for name in ("hbt_pair", "ptap_ring")]
+    paths = [str(write_cell(name, tmp_path)) for name in ("hbt_pair", "ptap_ring", "nwell_ring")]
     code = main(paths)
     out = capsys.readouterr().out
-    assert "MATCHING PASS hbt_pair" in out and "MATCHING PASS ptap_ring" in out
+    assert "MATCHING PASS hbt_pair" in out and "MATCHING PASS ptap_ring" in out and "MATCHING PASS nwell_ring" in out
     assert ("ptap_ring: ring VSS is closed and contacted; the cell holds no unit site, "
             "so enclosure is not judged") in out
     assert code == 0, out
@@ -148,6 +148,10 @@ MUTANTS = {
     "port_e_missing": "FAIL port E (Q1 emitter): no label in the top cell",
     "e_label_on_c1": "FAIL labels C1, E are on one net",
     "label_off_metal": "FAIL label B1 at (11.600, 12.420) lies on no Metal4 shape",
+    "nwell_ring_gap": "FAIL ring VDD is open: the n+ tap contacted on VDD has no closed loop",
+    "nwell_ring_uncontacted": "FAIL ring VDD: no n+ tap is contacted on VDD",
+    "nwell_ring_wrong_net": "FAIL ring VDD: no net is labelled VDD in the top cell",
+    "ptap_ring_as_ntap": "FAIL ring VSS: no n+ tap is contacted on VSS",
 }
 
 

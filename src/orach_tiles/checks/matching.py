@@ -13,7 +13,6 @@ from ..tech import GRID, LAYERS, METALS
 # conductors from the taps up, each joined to the next through the cut between them
 TAPS = ["ptap", "ntap"]
 STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
-TAP_LAYERS = {"ptap": ["Activ", "pSD", "Cont", "Metal1"], "ntap": ["Activ", "NWell", "Cont", "Metal1"]}
 TAP_WORDS = {"ptap": "p+ tap", "ntap": "n+ tap"}
 DIRECTIONS = {(1, 0): "east", (-1, 0): "west", (0, 1): "north", (0, -1): "south"}
 
@@ -567,9 +566,9 @@ def check_file(path, table=None):
     check_orientation(drawing, report, sites)
     check_centroids(drawing, report, sites, devices)
 
+    # a ring that lacks a layer is a broken ring, not an unreadable file
     for net_name, tap in table.get("rings", {}).items():
-        if needed_layers(drawing, report, TAP_LAYERS[tap], f"ring {net_name}"):
-            check_ring(drawing, report, net_name, tap, sites)
+        check_ring(drawing, report, net_name, tap, sites)
     return report
 
 

@@ -6,7 +6,7 @@
 |---|---|
 | 0 | every file passes |
 | 1 | a layout breaks a matching rule |
-| 2 | an input can't be judged: a missing or unreadable file, more than one top cell, a table the check can't use, a layer that the table's devices or rings need but that holds no shape, or leaf cells that draw no single unit window |
+| 2 | an input can't be judged: a missing or unreadable file, more than one top cell, a table the check can't use, a layer that the table's devices need but that holds no shape, or leaf cells that draw no single unit window |
 
 ## Nets
 
@@ -35,7 +35,7 @@ A missing or moved site moves the array centroid as well, so every group can rea
 
 ## Guard rings
 
-The table maps each ring net to its tap, ptap or ntap. A ring is the tap of that polarity contacted on the named net. It must hold a closed loop (a hole in the merged tap), and one loop must enclose every site of the cell. A cell with no site, such as ptap_ring on its own, has its closure and contacts checked and says that enclosure is not judged. The uncontacted p+ frames of the npn13G2 leaves are not a guard ring.
+The table maps each ring net to its tap, ptap or ntap. A ring is the tap of that polarity contacted on the named net. It must hold a closed loop (a hole in the merged tap), and one loop must enclose every site of the cell. A ring with no tap of its polarity contacted on its net, for example one whose contacts are gone or a p+ ring where the table asks for n+, fails as a broken ring. A cell with no site, such as ptap_ring on its own, has its closure and contacts checked and says that enclosure is not judged. The uncontacted p+ frames of the npn13G2 leaves are not a guard ring.
 
 ## Test cases
 
