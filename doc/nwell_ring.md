@@ -32,7 +32,7 @@ The source resistors of the front end's collector load are not part of pmos_mirr
 
 ## Figures
 
-The figures come from `signoff run signoff/tiles.toml` on the structure branch (build/signoff/tiles/report.json).
+The figures come from `signoff run signoff/tiles.toml` on main after nwell_ring was merged (build/signoff/tiles/report.json), and the matching figures from `orach-tiles check build/gds/nwell_ring.gds`.
 
 | figure | value |
 |---|---|
@@ -40,6 +40,7 @@ The figures come from `signoff run signoff/tiles.toml` on the structure branch (
 | cell size (NWell) | 38.48 x 24.48 um |
 | area | 941.99 um² (nwell_ring.area_um2) |
 | wiring capacitance | 4.905 fF (nwell_ring.wiring_fF) |
-| LVS | fails with "the schematic holds no device" |
+| LVS | fails with "the schematic holds no device" ('tool:' row) |
+| matching check | ring VDD is closed and contacted, MATCHING PASS |
 
-signoff's LVS refuses an analog cell with no device in its schematic, and ntap1 is a wire, so the LVS of nwell_ring stands open as a 'tool:' row of signoff/pending. The matching table names the ring as VDD on ntap, a form that the present matching check does not read (it looks for pSD and reports "no shapes on pSD 14/0, needed for ring VDD"), so `make matching` leaves nwell_ring out until the check reads n+ rings. The ring's shape is covered by tests/test_structure.py: a tap at least 1 um wide, one closed loop of active, the active inside the NWell by 0.24 um, every contact on the tap and the VDD label. DRC is left to signoff.
+signoff's LVS refuses an analog cell with no device in its schematic, and ntap1 is a wire, so the LVS of nwell_ring stands open as a 'tool:' row of signoff/pending. The matching check's ring rules stand in for it: the ring must be n+ tap contacted on VDD and hold a closed loop. The test cases nwell_ring_gap, nwell_ring_uncontacted and nwell_ring_wrong_net fail as they should. tests/test_structure.py holds the drawn shape: a tap at least 1 um wide, one closed loop of active, the active inside the NWell by 0.24 um, every contact on the tap and the VDD label. DRC is left to signoff.
