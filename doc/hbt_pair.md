@@ -29,7 +29,7 @@ D A D A D
 . A D A .
 ```
 
-A is a unit of Q1, B is Q2 and D is a dummy. Q1 alternates with the dummies in a checkerboard and is symmetric about the vertical axis. The matching table in src/orach_tiles/primitives/hbt_pair.py states the expected counts (Q1 with 10 units and no dummies, Q2 with 1 unit and 9 dummies, one ring on VSS).
+A is a unit of Q1, B is Q2 and D is a dummy. Q1 has two units in every row, placed symmetrically about the centre column, so its centroid is the centre of the grid. In the upper four rows Q1 and the dummies alternate as on a checkerboard. In the bottom row the corner sites are left out and Q1 takes the two sites beside the centre column, where a checkerboard would put dummies. The pattern is therefore symmetric about the vertical axis only. The matching table in src/orach_tiles/primitives/hbt_pair.py states the expected counts (Q1 on C1, B1 and E with 10 units and no dummies, Q2 on C2, B2 and E with 1 unit and 9 dummies, one p+ ring on VSS).
 
 ## Figures
 
