@@ -221,3 +221,10 @@ def test_agreed_centre_breaks_a_tie_towards_the_array(order):
 
 def test_agreed_centre_needs_a_strict_majority():
     assert agreed_centre([("a", (0, 0)), ("b", (10, 0))], (5, 0), 5) is None
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the ring must be contacted somewhere, not along its "
+                                       "whole length, so a side without contacts passes")
+def test_ring_side_without_contacts_fails(case, capsys):
+    code, out = check(case("ring_side_uncontacted"), capsys)
+    assert code == 1, out

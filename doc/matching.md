@@ -40,3 +40,11 @@ The table maps each ring net to its tap, ptap or ntap. A ring is the tap of that
 ## Test cases
 
 tests/cases holds the inputs of tests/test_matching.py. A case either draws a pattern of leaves with labels on their terminals, or builds a real cell and applies edits to the shapes of its top cell: cuts, added boxes, label edits, a flattening or a whole-cell turn. The centroid figures of hand_centroids, worst_q1 and worst_q2 are worked out by hand in the tests.
+
+## Known misses
+
+| case | what passes | why |
+|---|---|---|
+| ring_side_uncontacted | ptap_ring with every contact of its left side removed | the ring rule asks for a closed loop that is contacted on its net, not for contacts along its whole length, and the specification gives no spacing to hold them to |
+
+Each miss stays in tests/test_matching.py as an expected failure.
