@@ -48,7 +48,7 @@ def simulate(folder):
     result = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)
     figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M))
-    return {name: float(value) for name, value in figures.items() if name in ("dvbe_mv", "vce1_v", "vce2_v")}
+    return {name: float(value) for name, value in figures.items() if name in ("dvbe_mv", "vce1_v", "vce2_v", "ic1_ua", "ic2_ua")}
 
 
 def test_dvbe_matches_ideal_diode_law(tmp_path):
@@ -64,3 +64,5 @@ def test_dvbe_matches_ideal_diode_law(tmp_path):
     assert figures["dvbe_mv"] == pytest.approx(expected_mv, rel=0.02)
     assert figures["vce1_v"] == pytest.approx(1.0, abs=1e-4)
     assert figures["vce2_v"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["ic1_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["ic2_ua"] == pytest.approx(1.0, rel=1e-6)
