@@ -33,7 +33,7 @@ A is a unit of Q1, B is Q2 and D is a dummy. Q1 alternates with the dummies in a
 
 ## Figures
 
-ΔVBE is measured by benches/pair.sp with 1 uA forced into each collector and each collector held at 1 V above the emitter, at 27 °C, on the netlist that signoff extracts from the layout. The figures below come from `signoff run signoff/tiles.toml` (build/signoff/tiles/spec/values.csv).
+ΔVBE is measured by benches/pair.sp (see Bench) at 27 °C, on the netlist that signoff extracts from the layout. The figures below come from `signoff run signoff/tiles.toml` (build/signoff/tiles/spec/values.csv).
 
 | corner | ΔVBE (mV) | limit (mV) |
 |---|---|---|
@@ -45,7 +45,7 @@ A is a unit of Q1, B is Q2 and D is a dummy. Q1 alternates with the dummies in a
 
 Only the HBT corner moves the figure. The schematic gives the same values, because extraction adds only wiring capacitance, which a DC figure does not see.
 
-Over 40 fixed-seed mismatch samples at tt, the mean is 60.796 mV and σ is 3.297 mV, so 3σ is 9.89 mV (the same run). The kit gives every npn13G2 instance an area σ of 10%, which predicts a σ near 2.8 mV for this pair. The stretch row pair_dvbe_3sigma asks for 0.6 mV and stays open. Note that the row is judged as mean ± 3σ of the figure itself (50.9 and 70.7 mV), so it can't be met by a smaller spread alone.
+Over 40 fixed-seed mismatch samples at tt (sample seeds 1 to 40), the mean is 60.796 mV and σ is 3.297 mV (the same run). The stretch row pair_dvbe_spread asks for a σ of 0.2 mV and stays open, because the single unit of Q2 sets the spread (see Mismatch spread).
 
 The ideal diode law with the card's nf of 1.018 gives 60.63 mV at 27 °C. The simulated 60.97 mV is 0.56% higher, and nearly all of the difference comes from the model's reverse Early voltage (ver = 5.3 V). tests/test_pair_bench.py holds the simulation at tt to this hand calculation within 2%.
 
@@ -59,6 +59,64 @@ The ideal diode law with the card's nf of 1.018 gives 60.63 mV at 27 °C. The si
 | wiring capacitance | 75.5 fF | same run (hbt_pair.wiring_fF) |
 
 DRC, LVS and extraction pass on hbt_pair in `signoff run signoff/tiles.toml`. The planted faults dummy_emitter_deleted and guard_ring_broken are both caught by the matching check in the same run.
+
+## Bench
+
+benches/pair.sp holds each collector 1 V above the emitter with a voltage source and forces 1 uA into it through a servo on the base. The base node takes 1 uA from a current source and returns the collector current, sensed in the collector's source, less the base current, sensed in a 0 V source in series with the base. The node's only equation is then IC = 1 uA, with the device's gm as its slope, so one operating point settles it as it would a diode-connected device. The returned base current passes through a tanh that caps it near 1 uA, which leaves the 1.5 nA of the real base current exact to 1 fA. The bench prints the collector currents (ic1_ua, ic2_ua) with VCE, and tests/test_pair_bench.py holds both currents to 1 uA within 1 ppm. ΔVBE at every corner is unchanged from the earlier bench to the printed digits.
+
+The earlier bench drove the base from the collector voltage through a tanh whose gain was swept from 10 to 1e5, with the collector fed by a current source, so the collector node was held only by the device's output conductance. It lost 7 of 480 mismatch samples with "timestep too small" (`signoff sim signoff/tiles.toml pair --corner tt --samples 40 --seed N`, N = 1 to 12). Five were lost at the sweep point Vgain = 3.75, one at 4.75 and one at the first point, all with the trouble reported in a unit of Q1. Each lost sample completed in plain ngspice when the nine dummies were removed from a copy of its netlist, or when self-heating was turned off (selft = 0).
+
+The dummies have every terminal on VSS. The first Newton solve from the model's junction guess does not converge on such a device, so every run goes on to gmin stepping, and in that solve the self-heating node of the kit's VBIC card becomes NaN. ngspice prints "The temperature limiting function received NaN" and sets the node to zero, but only once per run. A second NaN, which comes when a Newton step drives a unit far from its bias, is passed on, and gmin stepping, source stepping and the transient operating point then all fail.
+
+A first version of the new servo returned the whole base current. It still lost 3 of the same 480 samples (seeds 10, 11 and 12), and with self-heating off it settled at tt in a second solution, with 0.37 A in the base of Q1 and ΔVBE of −2431 mV, which an uncapped loop also balances. With the cap, every sample of seeds 1 to 24 converged.
+
+| seed | σ, earlier bench (mV) | σ, this bench (mV) |
+|---|---|---|
+| 1 | 2.647 | 2.647 |
+| 2 | 3.039 | 3.039 |
+| 3 | 3.260 | 3.260 |
+| 4 | 2.485 | 2.485 |
+| 5 | not measured, 1 sample lost | 2.750 |
+| 6 | 3.271 | 3.271 |
+| 7 | 2.379 | 2.379 |
+| 8 | not measured, 1 sample lost | 2.728 |
+| 9 | not measured, 2 samples lost | 2.773 |
+| 10 | not measured, 2 samples lost | 3.351 |
+| 11 | not measured, 1 sample lost | 3.229 |
+| 12 | 2.253 | 2.253 |
+
+Each σ is over 40 samples from `signoff sim signoff/tiles.toml pair --corner tt --samples 40 --seed N`. Seeds 13 to 24 of the same command gave σ from 2.359 to 3.152 mV, with no sample lost. Seed 10 also ran on the schematic (`--schematic`) and gave the same σ.
+
+The message does not touch the figure, because the dummies carry no current. With the nine dummy instances deleted from a copy of the schematic netlist, the message and the gmin stepping both disappear, and ΔVBE at tt (hbt_typ, 27 °C, plain ngspice on the deck that tests/test_pair_bench.py builds) moves from 60.96711399436 to 60.96711399994 mV. Turning self-heating off on every instance does change the figure, by +0.014 mV, because Q2 runs 11 mK above ambient at 1 uW.
+
+## Mismatch spread
+
+The kit's mismatch library gives each npn13G2 instance a single draw, area = agauss(1, 0.1, 1), whatever its Nx. VBIC scales every current, charge and resistance of the instance by the area. benches/unit_area.sp raises the area of one unit by 10 %, and then each of the card's process scales by 10 % on its own, at 1 uA, VCE = 1 V, 27 °C.
+
+| +10 % on | shift of VBE (mV) |
+|---|---|
+| area | −2.525 |
+| vbic_is | −2.523 |
+| vbic_re | +0.003 |
+| vbic_ibei, vbic_rbx, vbic_rcx | below 0.0001 |
+| vbic_cje, vbic_cjc | 0 |
+
+The area draw therefore reaches VBE through the saturation current alone, at 26.49 mV per unit of ln(area). That is nf·VT (26.33 mV) plus 0.6 %, which is the reverse Early voltage again.
+
+benches/unit_spread.sp holds two unit devices at the same bias and draws their mismatch 2000 times (setseed 1, the deck read again by mc_source for each draw). Run as `ngspice -b benches/unit_spread.sp` in a folder that holds the kit's .spiceinit, with PDK_ROOT and PDK set, it gives the per-instance spread that the front end's error budget uses.
+
+| figure | value | source |
+|---|---|---|
+| σ of VBE per instance, 1 uA, tt, 27 °C | 2.661 ± 0.030 mV | unit_spread.sp, 4000 instance values |
+| the same from the difference of the two devices, over √2 | 2.646 mV | same run |
+| hand calculation, 26.49 mV × σ of ln(area) | 2.684 mV | σ of ln(1 + 0.1 z) is 0.1013 |
+| σ of ΔVBE for the 10:1 pair, σu · √(1 + 1/10) | 2.79 mV | from the per-instance figure |
+| the same over 960 samples | 2.87 ± 0.07 mV | `signoff sim`, seeds 1 to 24 |
+| σ of ΔVBE for 225 units of Q2 and 450 of Q1 | 0.217 ± 0.003 mV | σu · √(1/225 + 1/450) |
+
+tests/test_spread.py runs 100 draws and holds σ to nf·VT·0.1 within 25 %, and holds the area and vbic_is shifts to nf·VT·ln 1.1 within 2 %.
+
+A 40-sample σ scatters by about 11 % (one standard deviation), and the 24 seeds above spread from 2.25 to 3.35 mV. The 3.297 mV of `signoff run` is 1.6 of those standard deviations above 2.79 mV, so it is a high draw and not a second mismatch term. The 2.76 mV estimated earlier, 26.3 mV × 0.1 × √1.1, is low by 1.3 % for the logarithm of the area and by 0.6 % for the Early voltage.
 
 ## Guard ring
 
