@@ -3,7 +3,7 @@ Design review findings
 
 Each finding of the design reviews is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding is closed only when the part that covers it exists and runs in CI. The others name the part that will cover them and stay open.
 
-The findings come from five readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
+The findings come from five readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
 
 .. list-table::
    :header-rows: 1
@@ -182,4 +182,10 @@ The findings come from five readings. O, L, B and S are the review of the first 
      - moderate
      - Every net of the table must be labelled in the top cell and two table names on one net fail. A centroid finding names only the groups off the centroid that a strict majority of groups agrees on. The says strings name the finding exactly.
      - the cases port_e_missing, e_label_on_c1, dummies_8 and worst_q1, and the faults dummy_emitter_deleted and guard_ring_broken
+     - closed
+   * - P1
+     - The pair bench lost 7 of 480 mismatch samples of seeds 1 to 12 with "timestep too small", so the stretch row read "not measured" on other draws. The collector node was held only by the device's output conductance, and a second NaN of the self-heating node after the dummies' first solve stopped gmin stepping.
+     - moderate
+     - The collectors are held at 1 V by sources and a capped servo on each base forces 1 uA, so the node sees the device's gm. Every sample of seeds 1 to 24 converges, and ΔVBE at every corner is unchanged.
+     - tests/test_pair_bench.py, and the seed runs recorded in doc/hbt_pair.md (Bench)
      - closed

@@ -126,4 +126,4 @@ The ring cell is signed off on its own in DRC and extraction. signoff's LVS refu
 
 ## Run time
 
-.ci/run took 29 s on a clean clone restricted to two cores (`taskset -c 0,1`), with an empty HOME, including the package install, the layouts, the netlists, the tests and the whole `signoff run signoff/tiles.toml`.
+.ci/run took 26 s on a clean clone of main restricted to two cores (`taskset -c 0,1`), with an empty HOME, including the package install, the layouts, the netlists, the tests and the whole `signoff run signoff/tiles.toml`. This was the run made after the pair bench and nwell_ring were merged.
