@@ -39,7 +39,7 @@ def leaf():
             run = subprocess.run(command, env=os.environ | {"KLAYOUT_PATH": str(kit)}, check=True,
                                  capture_output=True, text=True, timeout=300)
         except (OSError, subprocess.SubprocessError) as error:
-            pytest.fail(f"can't make the npn13G2 leaf: {error}")
+            pytest.fail(f"can't make the npn13G2 leaf: {error} {getattr(error, 'stderr', '') or ''}")
         if not LEAF_GDS.exists():
             pytest.fail(f"klayout wrote no {LEAF_GDS}: {run.stdout} {run.stderr}")
     with pytest.MonkeyPatch.context() as patch:
