@@ -8,7 +8,7 @@ import pytest
 from orach_tiles.devices import npn
 from orach_tiles.devices.taps import ptap_ring, ptap_strip
 from orach_tiles.draw import ensure_layers, rect
-from orach_tiles.tech import DBU, box, layer, units
+from orach_tiles.tech import DBU, LAYERS, box, layer, units
 
 try:
     import tomllib
@@ -18,8 +18,6 @@ except ModuleNotFoundError:
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases")
 LEAF_GDS = ROOT / "build" / "leaf" / "npn13G2_unit.gds"
-
-RAIL = (0.2, 0.7)
 
 RING_MARGIN = 1.0
 GAP = 1.0
@@ -45,6 +43,19 @@ def leaf():
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("ORACH_LEAF", str(LEAF_GDS))
         yield LEAF_GDS
+
+
+def rail():
+    """(inset of the tie frame, inset of its hole) from the leaf's outline, in um."""
+    source = db.Layout()
+    source.read(str(LEAF_GDS))
+    cell = source.cell(npn.LEAF)
+    ties = db.Region(cell.begin_shapes_rec(source.find_layer(*LAYERS["Activ"])))
+    ties &= db.Region(cell.begin_shapes_rec(source.find_layer(*LAYERS["pSD"])))
+    frame = next(polygon for polygon in ties.merged().each() if polygon.holes() == 1)
+    hole = db.Polygon(list(frame.each_point_hole(0))).bbox()
+    bottom = cell.bbox().bottom
+    return (frame.bbox().bottom - bottom) * source.dbu, (hole.bottom - bottom) * source.dbu
 
 
 def load_case(name):
@@ -117,8 +128,9 @@ def build_case(name, folder):
 
     # contacted strip on the bottom rail of the leaves' own substrate rings
     if case.get("strip"):
-        left, right = extent.left * DBU + RAIL[0], extent.right * DBU - RAIL[0]
-        bottom, top_edge = extent.bottom * DBU + RAIL[0], extent.bottom * DBU + RAIL[1]
+        inset, inner = rail()
+        left, right = extent.left * DBU + inset, extent.right * DBU - inset
+        bottom, top_edge = extent.bottom * DBU + inset, extent.bottom * DBU + inner
         ptap_strip(top, left, bottom, right, top_edge)
         text(top, "VSS", (left + right) / 2, (bottom + top_edge) / 2)
 
