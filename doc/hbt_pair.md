@@ -68,7 +68,7 @@ The earlier bench drove the base from the collector voltage through a tanh whose
 
 The dummies have every terminal on VSS. The first Newton solve from the model's junction guess does not converge on such a device, so every run goes on to gmin stepping, and in that solve the self-heating node of the kit's VBIC card becomes NaN. ngspice prints "The temperature limiting function received NaN" and sets the node to zero, but only once per run. A second NaN, which comes when a Newton step drives a unit far from its bias, is passed on, and gmin stepping, source stepping and the transient operating point then all fail.
 
-A first version of the new servo returned the whole base current. It still lost 3 of the same 480 samples (seeds 10, 11 and 12), and with self-heating off it settled at tt in a second solution, with 0.37 A in the base of Q1 and ΔVBE of −2431 mV, which an uncapped loop also balances. With the cap, every sample of seeds 1 to 24 converged.
+A first version of the new servo returned the whole base current. It still lost 3 of the same 480 samples (seeds 10, 11 and 12), and with self-heating off it settled at tt in a second solution, with 0.37 A in the base of Q1 and ΔVBE of −2431 mV, which an uncapped loop also balances. With the cap, every sample of seeds 1 to 24 converged. Some solver settings tried on the way converged but gave wrong figures without an error: rshunt (up to 17 mV off), gmin = 1e-14 (up to 0.58 mV off), `.nodeset all=0` (a few samples) and source stepping with nodesets (every sample). A change of the bench's solver settings must therefore be compared with a run that has the dummies removed.
 
 | seed | σ, earlier bench (mV) | σ, this bench (mV) |
 |---|---|---|
