@@ -8,7 +8,7 @@ import pytest
 from orach_tiles.devices import npn
 from orach_tiles.devices.taps import ptap_ring, ptap_strip
 from orach_tiles.draw import ensure_layers, rect
-from orach_tiles.tech import DBU, LAYERS, box, layer, units
+from orach_tiles.tech import DBU, box, layer, units
 
 try:
     import tomllib
@@ -29,33 +29,24 @@ TURNS = {"r0": db.Trans.R0, "r90": db.Trans.R90, "r180": db.Trans.R180, "r270": 
 
 @pytest.fixture(scope="session")
 def leaf():
+    # the Makefile's own recipe, without the flags of a make that runs these tests
     if not LEAF_GDS.exists():
-        kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-        LEAF_GDS.parent.mkdir(parents=True, exist_ok=True)
-        command = ["klayout", "-zz", "-r", str(ROOT / "src/orach_tiles/devices/npn_leaf.py"), "-rd", f"out={LEAF_GDS}"]
-        try:
-            run = subprocess.run(command, env=os.environ | {"KLAYOUT_PATH": str(kit)}, check=True,
-                                 capture_output=True, text=True, timeout=300)
-        except (OSError, subprocess.SubprocessError) as error:
-            pytest.fail(f"can't make the npn13G2 leaf: {error} {getattr(error, 'stderr', '') or ''}")
-        if not LEAF_GDS.exists():
-            pytest.fail(f"klayout wrote no {LEAF_GDS}: {run.stdout} {run.stderr}")
+        environment = {name: value for name, value in os.environ.items()
+                       if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "MAKEOVERRIDES")}
+        run = subprocess.run(["make", "--no-print-directory", "leaf"], cwd=ROOT, env=environment,
+                             capture_output=True, text=True, timeout=300)
+        if run.returncode or not LEAF_GDS.exists():
+            pytest.fail(f"make leaf wrote no {LEAF_GDS}: {run.stdout} {run.stderr}")
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("ORACH_LEAF", str(LEAF_GDS))
         yield LEAF_GDS
 
 
 def rail():
-    """(inset of the tie frame, inset of its hole) from the leaf's outline, in um."""
-    source = db.Layout()
-    source.read(str(LEAF_GDS))
-    cell = source.cell(npn.LEAF)
-    ties = db.Region(cell.begin_shapes_rec(source.find_layer(*LAYERS["Activ"])))
-    ties &= db.Region(cell.begin_shapes_rec(source.find_layer(*LAYERS["pSD"])))
-    frame = next(polygon for polygon in ties.merged().each() if polygon.holes() == 1)
-    hole = db.Polygon(list(frame.each_point_hole(0))).bbox()
-    bottom = cell.bbox().bottom
-    return (frame.bbox().bottom - bottom) * source.dbu, (hole.bottom - bottom) * source.dbu
+    """(inset of the tie frame, inset of its hole) above the leaf's outline, in um."""
+    bottom = npn.outline()[1]
+    outer, hole = npn.tie_frame()
+    return outer[1] - bottom, hole[1] - bottom
 
 
 def load_case(name):

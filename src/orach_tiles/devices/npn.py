@@ -109,25 +109,33 @@ def outline(layout=None):
     return _um(source, cell.bbox(), _window(source, cell).center())
 
 
-def pitch(layout=None):
-    """(x, y) unit pitch at which neighbouring leaves share one rail of their substrate ties.
+def tie_frame(layout=None):
+    """(outer box, hole box) in um from the emitter-window centre of the leaf's substrate tie.
 
-    The tie is Activ AND pSD (npnG2.a), a frame around the transistor, and npnG2.f lets the
-    ties of neighbours overlap, so the next unit starts one rail width before this one ends.
+    The tie is Activ AND pSD (npnG2.a), a closed frame around the transistor.
     """
     source, cell = _reading(layout)
     ties = (_region(source, cell, "Activ") & _region(source, cell, "pSD")).merged()
     frames = [polygon for polygon in ties.each() if polygon.holes() == 1]
     if len(frames) != 1:
         raise ValueError(f"leaf {LEAF} has {len(frames)} closed substrate ties, not one")
-    outer = frames[0].bbox()
+    centre = _window(source, cell).center()
     hole = db.Polygon(list(frames[0].each_point_hole(0))).bbox()
+    return _um(source, frames[0].bbox(), centre), _um(source, hole, centre)
+
+
+def pitch(layout=None):
+    """(x, y) unit pitch at which neighbouring leaves share one rail of their substrate ties.
+
+    npnG2.f lets the ties of neighbours overlap, so the next unit starts one rail width
+    before this one ends.
+    """
+    outer, hole = tie_frame(layout)
     steps = []
-    for near, far in ((hole.right - outer.left, outer.right - hole.left),
-                      (hole.top - outer.bottom, outer.top - hole.bottom)):
-        if near != far:
+    for near, far in ((hole[2] - outer[0], outer[2] - hole[0]), (hole[3] - outer[1], outer[3] - hole[1])):
+        if abs(near - far) > 10 ** -PLACES:
             raise ValueError(f"leaf {LEAF}: the rails of its substrate tie differ in width, so it can't abut itself")
-        steps.append(round(near * source.dbu, PLACES))
+        steps.append(round(near, PLACES))
     return tuple(steps)
 
 

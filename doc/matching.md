@@ -39,7 +39,7 @@ The table maps each ring net to its tap, ptap or ntap. A ring is the tap of that
 
 ## Test cases
 
-tests/cases holds the inputs of tests/test_matching.py. A case either draws a pattern of leaves with labels on their terminals, or builds a real cell and applies edits to the shapes of its top cell: cuts, added boxes, label edits, a flattening or a whole-cell turn. The centroid figures of hand_centroids, worst_q1 and worst_q2 are worked out by hand in the tests.
+tests/cases holds the inputs of tests/test_matching.py. A case either draws a pattern of leaves with labels on their terminals, or builds a real cell and applies edits to the shapes of its top cell: cuts, added boxes, label edits, a flattening or a whole-cell turn. The centroid figures that the tests expect of hand_centroids, worst_q1 and worst_q2 are worked out from the site coordinates in the tests' comments, independently of the check.
 
 ## Known misses
 
