@@ -2,10 +2,14 @@
 
 import klayout.db as db
 
-from .tech import CUT_RULES, LAYERS, METALS, RULES, VIAS, box, layer, units
+from .tech import CUT_RULES, GRID, LAYERS, METALS, RULES, VIAS, box, layer, units
 
 # via stack pads, square and large enough for Mn.d
 STACK_PAD = 0.4
+
+# Contacts in a row are spread at Cnt.b1, the array spacing, rather than Cnt.b, so that
+# snapping each one to the grid can't bring two closer than Cnt.b.
+CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b1"]
 
 
 def rect(cell, name, x1, y1, x2, y2):
@@ -41,6 +45,24 @@ def label(cell, metal, text, x1, y1, x2, y2):
     rect(cell, metal + ".pin", x1, y1, x2, y2)
     centre = db.Point(units((x1 + x2) / 2), units((y1 + y2) / 2))
     cell.shapes(layer(cell.layout(), metal + ".text")).insert(db.Text(text, db.Trans(centre)))
+
+
+def contacts_along(cell, x1, y1, x2, y2, inset):
+    """A single row of contacts along the longer side of a box, spread evenly, inset from its ends."""
+    size = RULES["Cnt.a"]
+    horizontal = (x2 - x1) >= (y2 - y1)
+    start, stop = (x1, x2) if horizontal else (y1, y2)
+    centre = (y1 + y2) / 2 if horizontal else (x1 + x2) / 2
+    usable = stop - start - 2 * inset - size
+    count = max(1, int(usable / CONTACT_PITCH) + 1)
+    step = usable / (count - 1) if count > 1 else 0
+    for index in range(count):
+        along = start + inset + size / 2 + index * step
+        along = round(along / GRID) * GRID
+        if horizontal:
+            rect(cell, "Cont", along - size / 2, centre - size / 2, along + size / 2, centre + size / 2)
+        else:
+            rect(cell, "Cont", centre - size / 2, along - size / 2, centre + size / 2, along + size / 2)
 
 
 def ensure_layers(layout):

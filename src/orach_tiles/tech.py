@@ -32,6 +32,7 @@ LAYERS = {
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
     "TEXT": (63, 0),
+    "ThickGateOx": (44, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
@@ -53,12 +54,14 @@ CUT_RULES = {
 
 # rule values, named after the layout rules
 RULES = {
-    "NW.a": 0.62, "NW.e": 0.24,
+    "NW.a": 0.62, "NW.c1": 0.62, "NW.e": 0.24,
     "NBL.a": 1.00,
-    "Act.a": 0.15, "Act.b": 0.21,
-    "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.b1": 0.20, "Cnt.c": 0.07,
-    "Cnt.g2": 0.09,
-    "pSD.a": 0.31, "pSD.c1": 0.03,
+    "Act.a": 0.15, "Act.b": 0.21, "Act.c": 0.23,
+    "TGO.a": 0.27, "TGO.b": 0.27, "TGO.c": 0.34, "TGO.f": 0.86,
+    "Gat.a3": 0.45, "Gat.a4": 0.40, "Gat.b": 0.18, "Gat.b1": 0.25, "Gat.c": 0.18,
+    "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.b1": 0.20, "Cnt.c": 0.07, "Cnt.d": 0.07, "Cnt.e": 0.14,
+    "Cnt.f": 0.11, "Cnt.g2": 0.09,
+    "pSD.a": 0.31, "pSD.c": 0.18, "pSD.c1": 0.03, "pSD.i1": 0.40, "pSD.j1": 0.40,
     "M1.a": 0.16, "M1.b": 0.18, "M1.c1": 0.05, "M1.e": 0.22,
     "Mn.a": 0.20, "Mn.b": 0.21, "Mn.c1": 0.05, "Mn.d": 0.144, "Mn.e": 0.24,
     "V1.a": 0.19, "V1.b": 0.22, "V1.c1": 0.05,

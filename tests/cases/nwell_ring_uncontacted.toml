@@ -1,3 +1,3 @@
 # every contact of nwell_ring removed
 cell = "nwell_ring"
-cut = [{layer = "Cont", box = [-30.0, -20.0, 30.0, 20.0]}]
+cut = [{layer = "Cont", box = [-70.0, -10.0, 70.0, 30.0]}]

@@ -1,35 +1,17 @@
 """Substrate and well taps drawn from the layout rules."""
 
-from ..draw import label, rect
-from ..tech import GRID, RULES
+from ..draw import contacts_along, label, rect
+from ..tech import RULES
 
 TAP_WIDTH = 0.62
 NTAP_WIDTH = RULES["NBL.a"]
-
-# Contacts in a row are spread at Cnt.b1, the array spacing, rather than Cnt.b, so that
-# snapping each one to the grid can't bring two closer than Cnt.b.
-CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b1"]
 
 # the pSD of a p+ ring overhangs its active as the npn13G2's own substrate tie does
 PSD_MARGIN = RULES["npnG2.c"]
 
 
 def _contacts_along(cell, x1, y1, x2, y2):
-    """A single row of contacts along a tap strip, spread evenly over its length."""
-    size = RULES["Cnt.a"]
-    horizontal = (x2 - x1) >= (y2 - y1)
-    start, stop = (x1, x2) if horizontal else (y1, y2)
-    centre = (y1 + y2) / 2 if horizontal else (x1 + x2) / 2
-    usable = stop - start - 2 * RULES["Cnt.c"] - size
-    count = max(1, int(usable / CONTACT_PITCH) + 1)
-    step = usable / (count - 1) if count > 1 else 0
-    for index in range(count):
-        along = start + RULES["Cnt.c"] + size / 2 + index * step
-        along = round(along / GRID) * GRID
-        if horizontal:
-            rect(cell, "Cont", along - size / 2, centre - size / 2, along + size / 2, centre + size / 2)
-        else:
-            rect(cell, "Cont", centre - size / 2, along - size / 2, centre + size / 2, along + size / 2)
+    contacts_along(cell, x1, y1, x2, y2, RULES["Cnt.c"])
 
 
 def ptap_strip(cell, x1, y1, x2, y2):

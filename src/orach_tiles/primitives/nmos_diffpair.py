@@ -1,0 +1,32 @@
+"""NMOS differential pair, two inputs in ABBA order, rows mirrored (cross-coupled common centroid)."""
+
+from ..devices.mos import Matched
+
+NAME = "nmos_diffpair"
+
+PAIR = Matched(
+    name=NAME, polarity="n",
+    rows=["ABBA", "BAAB"],
+    devices={"A": ("DA", "GA"), "B": ("DB", "GB")},
+    source="S", rail="VSS",
+    finger_width=10.0, length=5.0,
+    left_nets=["DA", "GA", "S"], right_nets=["DB", "GB", "VSS"],
+)
+
+MATCHING = {
+    "devices": {
+        "A": {"kind": "mos", "drain": "DA", "gate": "GA", "source": "S", "units": 8, "dummies": 0},
+        "B": {"kind": "mos", "drain": "DB", "gate": "GB", "source": "S", "units": 8, "dummies": 0},
+    },
+    "rings": {"VSS": "ptap"},
+    "dummy_net": "VSS",
+    "end_dummies": 1,
+}
+
+
+def footprint(layout=None):
+    return PAIR.footprint()
+
+
+def build(layout):
+    return PAIR.build(layout)

@@ -1,0 +1,33 @@
+"""NMOS current mirror, one reference unit and ten output units in a common-centroid array."""
+
+from ..devices.mos import Matched
+
+NAME = "nmos_mirror"
+
+# rows from the bottom; R is the reference unit, O an output unit
+MIRROR = Matched(
+    name=NAME, polarity="n",
+    rows=["OO", "OO", "ORO", "OO", "OO"],
+    devices={"R": ("DREF", "G"), "O": ("DOUT", "G")},
+    source="VSS", rail="VSS",
+    finger_width=4.0, length=30.0,
+    left_nets=["DREF", "G"], right_nets=["DOUT", "VSS"],
+)
+
+MATCHING = {
+    "devices": {
+        "REF": {"kind": "mos", "drain": "DREF", "gate": "G", "source": "VSS", "units": 2, "dummies": 0},
+        "OUT": {"kind": "mos", "drain": "DOUT", "gate": "G", "source": "VSS", "units": 20, "dummies": 0},
+    },
+    "rings": {"VSS": "ptap"},
+    "dummy_net": "VSS",
+    "end_dummies": 1,
+}
+
+
+def footprint(layout=None):
+    return MIRROR.footprint()
+
+
+def build(layout):
+    return MIRROR.build(layout)

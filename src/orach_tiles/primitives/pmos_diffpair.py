@@ -1,0 +1,32 @@
+"""PMOS differential pair, two inputs in ABBA order, rows mirrored (cross-coupled common centroid)."""
+
+from ..devices.mos import Matched
+
+NAME = "pmos_diffpair"
+
+PAIR = Matched(
+    name=NAME, polarity="p",
+    rows=["ABBA", "BAAB"],
+    devices={"A": ("DA", "GA"), "B": ("DB", "GB")},
+    source="S", rail="VDD",
+    finger_width=6.0, length=3.5,
+    left_nets=["DA", "GA", "S"], right_nets=["DB", "GB", "VDD"],
+)
+
+MATCHING = {
+    "devices": {
+        "A": {"kind": "mos", "drain": "DA", "gate": "GA", "source": "S", "units": 8, "dummies": 0},
+        "B": {"kind": "mos", "drain": "DB", "gate": "GB", "source": "S", "units": 8, "dummies": 0},
+    },
+    "rings": {"VDD": "ntap"},
+    "dummy_net": "VDD",
+    "end_dummies": 1,
+}
+
+
+def footprint(layout=None):
+    return PAIR.footprint()
+
+
+def build(layout):
+    return PAIR.build(layout)
