@@ -12,14 +12,12 @@ LEAST_LENGTH = {"n": RULES["Gat.a3"], "p": RULES["Gat.a4"]}
 STRIP = RULES["Cnt.a"] + 2 * RULES["Cnt.f"]
 END_STRIP = max(RULES["Cnt.a"] + RULES["Cnt.f"] + RULES["Cnt.c"], RULES["Act.c"])
 
-# a unit is two fingers that share their drain strip, so that no drain strip is shared between devices
-FINGERS_PER_UNIT = 2
-
 # gate contact pads: Via1 on Metal1, and Metal1.b from the Metal1 of the strips either side
 PAD_HALF = RULES["V1.a"] / 2 + RULES["V1.c1"]
 PAD_INSET = max(RULES["M1.b"] - (STRIP - RULES["Cnt.a"]) / 2, 0)
 
-# gate buses above the row, one level a gate net; tracks below it, one a strip net
+# gate buses above the row, one level a gate net; tracks below it, one a strip net.
+# Metal2 runs are 0.3 um wide, which holds a Via1 or Via2 with its endcaps.
 LEVEL_START = RULES["Cnt.e"] + RULES["Cnt.a"] / 2
 TRACK_HALF = 0.15
 LEVEL_PITCH = 0.6
@@ -27,7 +25,7 @@ TRACK_PITCH = 0.6
 
 # a dummy's gate contact sits below the row, so the first track starts one Metal1 space below its pad
 DUMMY_CONTACT = -(RULES["Cnt.e"] + RULES["Cnt.a"] / 2)
-TRACK_START = -DUMMY_CONTACT + PAD_HALF + RULES["M1.b"] + PAD_HALF + 0.01
+TRACK_START = -DUMMY_CONTACT + PAD_HALF + RULES["M1.b"] + PAD_HALF
 
 # space between the outer buses or tracks of neighbouring rows
 ROW_GAP = 0.3
@@ -98,7 +96,8 @@ class Row:
 def plan_row(letters, devices, source, rail, length):
     """Strips and fingers of one row of units, an end dummy on each side.
 
-    devices maps a unit letter to (drain net, gate net). The dummies share the row's diffusion when
+    A unit is two fingers on either side of its own drain strip, so that no drain strip is shared
+    between devices. devices maps a unit letter to (drain net, gate net). The dummies share the row's diffusion when
     its sources are on the rail; otherwise each dummy gets an island of its own on the rail.
     """
     if source == rail:
