@@ -5,10 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from orach_tiles.devices import npn
+from orach_tiles.devices import mos, npn
 from orach_tiles.devices.taps import ptap_ring, ptap_strip
 from orach_tiles.draw import ensure_layers, rect
-from orach_tiles.tech import DBU, box, layer, units
+from orach_tiles.tech import DBU, RULES, box, layer, units
 
 try:
     import tomllib
@@ -52,7 +52,10 @@ def rail():
 def load_case(name):
     case = tomllib.loads((CASES / f"{name}.toml").read_text())
     if "base" in case:
-        case = load_case(case.pop("base")) | case
+        base = load_case(case.pop("base"))
+        if "mos" in base and "mos" in case:
+            case["mos"] = base["mos"] | case["mos"]
+        case = base | case
     return case
 
 
@@ -135,10 +138,12 @@ def build_case(name, folder):
 
 
 def site_box(case, edit):
-    """An edit's box in dbu, given relative to the emitter centre of its site (column, row)."""
-    pitch_x, pitch_y = case.get("pitch", npn.pitch())
-    column, row = edit.get("site", (0, 0))
+    """An edit's box in dbu, given relative to the emitter centre of its site (column, row), or in the cell's frame."""
     x1, y1, x2, y2 = edit["box"]
+    if "site" not in edit:
+        return box(x1, y1, x2, y2)
+    pitch_x, pitch_y = case.get("pitch", npn.pitch())
+    column, row = edit["site"]
     x, y = column * pitch_x, row * pitch_y
     return box(x + x1, y + y1, x + x2, y + y2)
 
@@ -162,6 +167,13 @@ def edit_cell(case, top):
         shapes.insert(kept)
     for edit in case.get("add", []):
         top.shapes(layer(layout, edit["layer"])).insert(site_box(case, edit))
+    for edit in case.get("shift", []):
+        shapes = top.shapes(layer(layout, edit["layer"]))
+        area = site_box(case, edit)
+        found = [shape for shape in shapes.each() if shape.bbox().inside(area)]
+        assert found, f"no {edit['layer']} shape inside {edit['box']} to shift"
+        for shape in found:
+            shapes.transform(shape, db.Trans(units(edit.get("dx", 0.0)), units(edit.get("dy", 0.0))))
 
     for edit in case.get("label", []):
         spot = site_box(case, edit | {"box": edit["at"] * 2})
@@ -203,10 +215,69 @@ def build_cell_case(name, folder):
     return path, case.get("table", case["cell"])
 
 
+def plan_islands(text, length):
+    """A row drawn as written: islands split by |, strips by net, (NET) a gate and [NET] a dummy gate."""
+    row = mos.Row()
+    x = 0.0
+    for number, island in enumerate(text.split("|")):
+        tokens = island.split()
+        if number:
+            x += RULES["Act.b"]
+        start = x
+        for index, token in enumerate(tokens):
+            if token[0] in "([":
+                row.fingers.append(mos.Finger(x, x + length, token[1:-1], token[0] == "["))
+                x += length
+                continue
+            outer = -1 if index == 0 else 1 if index == len(tokens) - 1 else 0
+            size = mos.STRIP if outer == 0 else mos.END_STRIP
+            row.strips.append(mos.Strip(x, x + size, token, outer))
+            x += size
+        row.islands.append((start, x))
+    row.width = x
+    return row
+
+
+def build_mos_case(name, folder):
+    """Draws the MOS array of tests/cases/NAME.toml with the device generator, then applies its edits."""
+    case = load_case(name)
+    array = case["mos"]
+    layout = db.Layout()
+    layout.dbu = DBU
+    ensure_layers(layout)
+    matched = mos.Matched(
+        name=name, polarity=array["polarity"], rows=array["rows"],
+        devices={letter: tuple(nets) for letter, nets in array["devices"].items()},
+        source=array["source"], rail=array["rail"], finger_width=array["width"], length=array["length"],
+        left_nets=array["left"], right_nets=array["right"])
+
+    # the generator plans rows of whole units only, so a row written out island by island is planned here
+    planner = mos.plan_row
+
+    def plan(letters, devices, source, rail, length):
+        if any(mark in letters for mark in "|(["):
+            return plan_islands(letters, length)
+        return planner(letters, devices, source, rail, length)
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(mos, "plan_row", plan)
+        top = matched.build(layout)
+    edit_cell(case, top)
+    for dropped in case.get("drop", []):
+        layout.clear_layer(layer(layout, dropped))
+
+    path = Path(folder) / f"{name}.gds"
+    layout.write(str(path))
+    return path, case["table"]
+
+
 @pytest.fixture
 def case(leaf, tmp_path):
     def build(name):
-        if "cell" in load_case(name):
+        found = load_case(name)
+        if "cell" in found:
             return build_cell_case(name, tmp_path)
+        if "mos" in found:
+            return build_mos_case(name, tmp_path)
         return build_case(name, tmp_path)
     return build

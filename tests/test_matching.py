@@ -132,6 +132,23 @@ def test_built_cells_pass(leaf, tmp_path, capsys):
     assert code == 0, out
 
 
+UNEVEN_ROWS = ("the mirror's rows are stacked with gate levels between one pair of rows and strip tracks "
+               "between the next, so the gaps alternate and the reference row is off the array centroid in y")
+
+
+@pytest.mark.parametrize("name", [
+    "nmos_diffpair",
+    "pmos_diffpair",
+    pytest.param("nmos_mirror", marks=pytest.mark.xfail(strict=True, reason=UNEVEN_ROWS)),
+    pytest.param("pmos_mirror", marks=pytest.mark.xfail(strict=True, reason=UNEVEN_ROWS)),
+])
+def test_built_mos_cell_passes(leaf, tmp_path, capsys, name):
+    code = main([str(write_cell(name, tmp_path))])
+    out = capsys.readouterr().out
+    assert f"MATCHING PASS {name}" in out
+    assert code == 0, out
+
+
 MUTANTS = {
     "q1_base_slit_metal1": "FAIL Q1 unit at (5.800, 0.000): base on an unlabelled net, table states B1",
     "q1_base_slit_metal2": "FAIL Q1 unit at (5.800, 0.000): base on an unlabelled net, table states B1",
@@ -227,4 +244,148 @@ def test_agreed_centre_needs_a_strict_majority():
                                        "whole length, so a side without contacts passes")
 def test_ring_side_without_contacts_fails(case, capsys):
     code, out = check(case("ring_side_uncontacted"), capsys)
+    assert code == 1, out
+
+
+# MOS cases
+#
+# mos_pair is drawn by the device generator with W = 1 um and L = 0.5 um. Along a row the strips are
+# 0.34 um at an island's ends (Cnt.a + Cnt.f + Cnt.c) and 0.38 um inside it (Cnt.a + 2 Cnt.f), and the
+# islands are Act.b = 0.21 um apart: a dummy island is 1.18 um, the unit island 0.34 + 4 x 0.5 + 3 x 0.38
+# + 0.34 = 3.82 um, and the row 2 x 1.18 + 2 x 0.21 + 3.82 = 6.60 um, centred on x = 0. The finger
+# centres are -2.71 and 2.71 (dummies) and -1.32, -0.44, 0.44, 1.32, with A on the first two in the bottom
+# row and on the last two in the top row. The bottom row spans y = 0 to 1; each row's two gate levels
+# reach 0.22 + 0.6 + 0.15 = 0.97 um towards the other row, 0.3 um apart, so the top row starts at
+# 1 + 2 x 0.97 + 0.3 = 3.24. Centres y = 0.5 and 3.74, array y = (6 x 0.5 + 6 x 3.74) / 12 = 2.12.
+
+
+@pytest.mark.parametrize("name", ["mos_pair", "mos_pair_pmos", "mos_mirror_pair", "nmos_diffpair_r90",
+                                  "pmos_diffpair_m0"])
+def test_mos_pattern_passes(case, capsys, name):
+    code, out = check(case(name), capsys)
+    assert "2 rows of fingers, 1 end dummy at each end" in out
+    assert code == 0, out
+
+
+def test_mos_centroid_one_step_off_passes(case, capsys):
+    # A -1.32 to -1.30 and B 0.44 to 0.42: array x (0.02 - 0.02) / 12 = 0, A 0.02 / 4 = 0.005, B -0.005
+    code, out = check(case("mos_centroid_one_step"), capsys)
+    assert "array centroid (0.000, 2.120) um over 12 sites" in out
+    assert "A active centroid (0.005, 2.120) um over 4 units, error 0.005 um" in out
+    assert "B active centroid (-0.005, 2.120) um over 4 units, error 0.005 um" in out
+    assert code == 0, out
+
+
+def test_mos_centroid_two_steps_off_fails(case, capsys):
+    # the same gates moved 0.04 um: A 0.04 / 4 = 0.010, B -0.010, array 0
+    code, out = check(case("mos_centroid_two_steps"), capsys)
+    assert "A active centroid (0.010, 2.120) um over 4 units, error 0.010 um" in out
+    assert "FAIL A active centroid is off the array centroid by (0.010, 0.000) um" in out
+    assert "FAIL B active centroid is off the array centroid by (-0.010, 0.000) um" in out
+    assert code == 1
+
+
+def test_mos_worst_error_a(case, capsys):
+    # A +0.08 and B -0.02: array x 0.06 / 12 = 0.005, A 0.08 / 4 = 0.020, B -0.005
+    code, out = check(case("mos_worst_a"), capsys)
+    assert "array centroid (0.005, 2.120) um over 12 sites" in out
+    assert "A active centroid (0.020, 2.120) um over 4 units, error 0.015 um" in out
+    assert "B active centroid (-0.005, 2.120) um over 4 units, error 0.010 um" in out
+    assert "worst centroid error 0.015 um (A)" in out
+    assert code == 1
+
+
+def test_mos_worst_error_b(case, capsys):
+    # A -0.02 and B +0.08: array x 0.005, A -0.005, B 0.020
+    code, out = check(case("mos_worst_b"), capsys)
+    assert "A active centroid (-0.005, 2.120) um over 4 units, error 0.010 um" in out
+    assert "B active centroid (0.020, 2.120) um over 4 units, error 0.015 um" in out
+    assert "worst centroid error 0.015 um (B)" in out
+    assert code == 1
+
+
+def test_mos_swapped_units_fail(case, capsys):
+    # BA over BA: A on 0.44 and 1.32 in both rows, so x = 0.88, and B at -0.88
+    code, out = check(case("mos_swapped"), capsys)
+    assert "FAIL A active centroid is off the array centroid by (0.880, 0.000) um" in out
+    assert "FAIL B active centroid is off the array centroid by (-0.880, 0.000) um" in out
+    assert code == 1
+
+
+MOS_MUTANTS = {
+    "mos_wrong_gate": "FAIL A unit at (0.440, 3.740): gate on GB, table states GA",
+    "mos_end_dummy_missing": "FAIL row at y = 0.000 to 10.000 um: 0 end dummies at the west end, table states 1",
+    "mos_end_dummies_2": "FAIL row at y = 0.000 to 1.000 um: 2 end dummies at the west end, table states 1",
+    "mos_end_dummy_on_source": "FAIL end dummy at (-1.830, 0.500) is on S, table states VSS",
+    "mos_dummy_mid_row": "FAIL dummy count: 1 dummy site on S, which no device of the table owns",
+    "mos_dummy_row": "FAIL row at y = 8.040 to 9.040 um holds 1 dummy finger and no active finger",
+    "mos_drain_one_way": ("FAIL A has 0 fingers with the drain to the west and 2 to the east, "
+                          "where a matched device needs as many each way"),
+    "mos_gate_one_step_long": ("is 1.000 um wide and 0.505 um long, not 1.000 by 0.500 um as the others, "
+                               "so it is no unit"),
+    "mos_turned_finger": ("FAIL finger at (0.000, 7.250) is turned against the others: its gate runs along x, "
+                          "where the other gates run along y"),
+    "mos_outside_thick_oxide": ("FAIL A unit at (-1.320, 0.500) is drawn as sg13_lv_nmos (no ThickGateOx over it), "
+                                "table states sg13_hv_nmos"),
+    "mos_partly_thick_oxide": "FAIL finger at (-1.320, 0.500) lies partly under ThickGateOx",
+    "mos_pmos_against_nmos": ("FAIL A unit at (-1.320, 0.500) is drawn as sg13_hv_pmos (in pSD and NWell), "
+                              "table states sg13_hv_nmos"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(MOS_MUTANTS))
+def test_mos_mutant_fails(case, capsys, name):
+    code, out = check(case(name), capsys)
+    assert MOS_MUTANTS[name] in out
+    assert code == 1, out
+
+
+def test_mos_wrong_gate_leaves_b_alone(case, capsys):
+    code, out = check(case("mos_wrong_gate"), capsys)
+    assert "FAIL A unit count 3, table states 4" in out
+    assert not [line for line in out.splitlines() if "FAIL" in line and "B " in line], out
+
+
+def test_mos_missing_end_dummy_moves_only_the_array(case, capsys):
+    # the devices still agree, so the blame falls on a site outside them
+    code, out = check(case("mos_end_dummy_missing"), capsys)
+    assert "A active, B active agree on (0.000, 11.120) um" in out
+    assert "FAIL the array centroid is off the centroid that every device agrees on" in out
+    assert "FAIL A active" not in out and "FAIL B active" not in out
+
+
+def test_mos_dummies_of_the_other_polarity_fail(case, capsys):
+    code, out = check(case("mos_pmos_against_nmos"), capsys)
+    assert "FAIL end dummy at (-2.710, 0.500) is drawn as sg13_hv_pmos, table states sg13_hv_nmos" in out
+
+
+@pytest.mark.parametrize("name, finding", [
+    ("mos_no_gate_layer", "FAIL no shapes on GatPoly 5/0, needed for mos sites"),
+    ("mos_no_thick_oxide", "FAIL no shapes on ThickGateOx 44/0, needed for mos sites"),
+    ("mos_table_without_model", "FAIL table entry A has model None, not one of sg13_hv_nmos, sg13_hv_pmos"),
+    ("mos_table_without_end_dummies", "FAIL table lists MOS devices but no end_dummies count of zero or more"),
+])
+def test_mos_input_cannot_be_judged(case, capsys, name, finding):
+    code, out = check(case(name), capsys)
+    assert finding in out
+    assert code == 2
+
+
+def test_garbled_mos_file_fails(case, tmp_path, capsys):
+    path, table = case("mos_pair")
+    garbled = tmp_path / "garbled_mos.gds"
+    garbled.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+    assert main([str(garbled)], table=table) == 2
+    assert "MATCHING FAIL garbled_mos" in capsys.readouterr().out
+
+
+def test_missing_mos_file_fails(tmp_path, capsys):
+    assert main([str(tmp_path / "absent.gds")], table="nmos_diffpair") == 2
+    assert "MATCHING FAIL absent" in capsys.readouterr().out
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the check holds centroids, not the placement pattern, so ABBA "
+                                       "over ABBA passes although A holds every end of the unit islands")
+def test_mos_rows_not_mirrored_fail(case, capsys):
+    code, out = check(case("mos_rows_not_mirrored"), capsys)
     assert code == 1, out

@@ -4,6 +4,7 @@ from collections import Counter
 from collections.abc import Mapping
 from dataclasses import dataclass, field
 from fractions import Fraction
+from itertools import takewhile
 from pathlib import Path
 
 import klayout.db as db
@@ -15,6 +16,10 @@ TAPS = ["ptap", "ntap"]
 STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 TAP_WORDS = {"ptap": "p+ tap", "ntap": "n+ tap"}
 DIRECTIONS = {(1, 0): "east", (-1, 0): "west", (0, 1): "north", (0, -1): "south"}
+SIDES = {name: step for step, name in DIRECTIONS.items()}
+
+# MOS models that a table may name, with the marks that their fingers lie under
+MODELS = {"sg13_hv_nmos": ["ThickGateOx"], "sg13_hv_pmos": ["ThickGateOx", "pSD", "NWell"]}
 
 
 class Report:
@@ -44,6 +49,10 @@ class Site:
     facing: tuple = ()
     placed: bool = False
     device: str = ""
+    axis: str = ""
+    size: tuple = ()
+    model: str = ""
+    drain_side: str = ""
 
     @property
     def x2(self):
@@ -90,17 +99,23 @@ class Drawing:
         self.l2n = db.LayoutToNetlist(self.top.name, self.layout.dbu)
         active, gate, well = self.region("Activ"), self.region("GatPoly"), self.region("NWell")
         psd, nsd_block = self.region("pSD"), self.region("nSD.block")
+
+        # active under a gate is transistor diffusion, never tap, whatever its implant
+        transistors = active.overlapping(gate)
+        taps = active - transistors
         self.conductors = {
-            "ptap": (active & psd) - well - gate,
-            "ntap": ((active - psd - nsd_block) & well) - gate,
+            "ptap": (taps & psd) - well,
+            "ntap": (taps - psd - nsd_block) & well,
+            "diffusion": transistors - gate,
+            "gate": gate,
         }
         for name in STACK:
             self.conductors[name] = self.region(name)
         for name, region in self.conductors.items():
             self.l2n.register(region, name)
             self.l2n.connect(region)
-        for tap in TAPS:
-            self.l2n.connect(self.conductors[tap], self.conductors["Cont"])
+        for lower in (*TAPS, "diffusion", "gate"):
+            self.l2n.connect(self.conductors[lower], self.conductors["Cont"])
         for lower, upper in zip(STACK, STACK[1:]):
             self.l2n.connect(self.conductors[lower], self.conductors[upper])
         self.l2n.extract_netlist()
@@ -234,6 +249,97 @@ def hbt_sites(drawing, report):
     return sites
 
 
+def cover(region, mark):
+    """How a finger lies against a marking layer: in, out or partly."""
+    if (region - mark).is_empty():
+        return "in"
+    if (region & mark).is_empty():
+        return "out"
+    return "partly"
+
+
+def mos_model(channel, marks):
+    """(model, None) of one finger from the marks over its channel, or (None, the reason it has none)."""
+    lies = {name: cover(channel, mark) for name, mark in marks.items()}
+    partly = [name for name, state in lies.items() if state == "partly"]
+    if partly:
+        return None, f"lies partly under {' and '.join(partly)}"
+    if lies["pSD"] != lies["NWell"]:
+        kind = "p+ outside NWell" if lies["pSD"] == "in" else "n+ in NWell"
+        return None, f"is {kind}, so it is neither an NMOS nor a PMOS"
+    oxide = "hv" if lies["ThickGateOx"] == "in" else "lv"
+    polarity = "pmos" if lies["pSD"] == "in" else "nmos"
+    return f"sg13_{oxide}_{polarity}", None
+
+
+def model_difference(found, wanted):
+    """What puts a finger drawn as found apart from the model wanted, in layer terms."""
+    reasons = []
+    if found.split("_")[1] != wanted.split("_")[1]:
+        reasons.append("no ThickGateOx over it" if "_lv_" in found else "under ThickGateOx")
+    if found.endswith("pmos") != wanted.endswith("pmos"):
+        reasons.append("in pSD and NWell" if found.endswith("pmos") else "outside pSD and NWell")
+    return " and ".join(reasons)
+
+
+def side_names(axis):
+    """The two diffusion sides of a finger whose current runs along axis, in the order a row is read."""
+    return ("west", "east") if axis == "x" else ("south", "north")
+
+
+def mos_sites(drawing, report):
+    """One site per gate finger over active, its gate and its two diffusion sides traced to their nets."""
+    channels = (drawing.region("GatPoly") & drawing.region("Activ")).merged()
+    marks = {name: drawing.region(name) for name in ("ThickGateOx", "pSD", "NWell")}
+    sites = []
+    for channel in channels.each():
+        box = channel.bbox()
+        site = Site("mos", box)
+        sites.append(site)
+        if not channel.is_box():
+            report.fail(f"gate over active at {drawing.where(site)} is no box, so it is no unit finger")
+            continue
+
+        # the diffusion one database unit beyond the middle of each edge
+        site.nets["gate"] = drawing.net_at("gate", box.center())
+        middle = {"west": db.Point(box.left, box.center().y), "east": db.Point(box.right, box.center().y),
+                  "south": db.Point(box.center().x, box.bottom), "north": db.Point(box.center().x, box.top)}
+        for side, (dx, dy) in SIDES.items():
+            cluster = drawing.net_at("diffusion", middle[side] + db.Vector(dx, dy))
+            if cluster is not None:
+                site.nets[side] = cluster
+        sides = sorted(side for side in SIDES if side in site.nets)
+        if sides not in (["east", "west"], ["north", "south"]):
+            found = " and ".join(sides) if sides else "no"
+            report.fail(f"finger at {drawing.where(site)} has diffusion on {found} side"
+                        f"{'s' if len(sides) != 1 else ''}, not on two opposite sides")
+            continue
+        site.axis = "x" if "east" in sides else "y"
+        along, across = (box.width(), box.height()) if site.axis == "x" else (box.height(), box.width())
+        site.size = (across, along)
+
+        site.model, problem = mos_model(db.Region(channel), marks)
+        if problem:
+            report.fail(f"finger at {drawing.where(site)} {problem}")
+            continue
+        site.placed = True
+
+    # a finger of another width or length than most is no unit
+    placed = [site for site in sites if site.placed]
+    ranked = Counter(site.size for site in placed).most_common()
+    if len(ranked) > 1 and ranked[0][1] == ranked[1][1]:
+        report.fail(f"the gate fingers come in {len(ranked)} sizes and no size holds a majority")
+    elif ranked:
+        usual = ranked[0][0]
+        for site in placed:
+            if site.size != usual:
+                site.placed = False
+                report.fail(f"finger at {drawing.where(site)} is {drawing.um(site.size[0])} um wide and "
+                            f"{drawing.um(site.size[1])} um long, not {drawing.um(usual[0])} by "
+                            f"{drawing.um(usual[1])} um as the others, so it is no unit")
+    return sites
+
+
 @dataclass
 class Kind:
     marker: str
@@ -246,6 +352,8 @@ class Kind:
 KINDS = {
     "hbt": Kind("EmWind", ["EmWind", "TRANS", "Metal1", "Metal1.pin", "TEXT"],
                 ("collector", "base", "emitter"), "collector", hbt_sites),
+    "mos": Kind("GatPoly", ["Activ", "GatPoly", "Cont", "Metal1"],
+                ("drain", "gate", "source"), "drain", mos_sites),
 }
 
 
@@ -273,12 +381,20 @@ def table_errors(table):
         for key in (*kind.terminals, "units", "dummies"):
             if key not in device:
                 errors.append(f"table entry {name} has no {key}")
+        if device.get("kind") == "mos" and device.get("model") not in MODELS:
+            errors.append(f"table entry {name} has model {device.get('model')}, not one of {', '.join(MODELS)}")
         if device.get("dummies") and not device.get("dummy_net", table.get("dummy_net")):
             errors.append(f"table entry {name} owns dummies but no dummy net is named")
         net = device.get(kind.group_by)
         if net in groups:
             errors.append(f"table entries {groups[net]} and {name} share {kind.group_by} net {net}")
         groups[net] = name
+    if any(device.get("kind") == "mos" for device in table.get("devices", {}).values()):
+        count = table.get("end_dummies")
+        if not isinstance(count, int) or isinstance(count, bool) or count < 0:
+            errors.append("table lists MOS devices but no end_dummies count of zero or more")
+        elif count and not table.get("dummy_net"):
+            errors.append("table asks for end dummies but names no dummy net")
     rings = table.get("rings", {})
     if not isinstance(rings, Mapping):
         errors.append("table rings must map each ring net to its tap (ptap or ntap)")
@@ -298,6 +414,8 @@ def port_names(table):
         dummy_net = device.get("dummy_net", table.get("dummy_net"))
         if device.get("dummies") and dummy_net:
             names.setdefault(dummy_net, f"{name} dummies")
+    if table.get("end_dummies") and table.get("dummy_net"):
+        names.setdefault(table["dummy_net"], "end dummies")
     for net in table.get("rings", {}):
         names.setdefault(net, f"ring {net}")
     return names
@@ -393,34 +511,76 @@ def check_centroids(drawing, report, sites, devices):
                     f"so a site outside the devices moved it")
 
 
+def read_terminals(drawing, site, entry):
+    """({terminal: net name}, drain side) of a site read as a unit of one table entry, or None.
+
+    A MOS finger may have its drain on either side; the reading whose source also fits is taken.
+    """
+    if site.kind == "hbt":
+        names = {terminal: drawing.name_of(site.nets[terminal]) for terminal in KINDS["hbt"].terminals}
+        return (names, "") if names["collector"] == entry["collector"] else None
+    sides = side_names(site.axis)
+    readings = []
+    for drain, source in (sides, sides[::-1]):
+        names = {"drain": drawing.name_of(site.nets[drain]), "gate": drawing.name_of(site.nets["gate"]),
+                 "source": drawing.name_of(site.nets[source]), "model": site.model}
+        if names["drain"] == entry["drain"]:
+            readings.append((names, drain))
+    readings.sort(key=lambda reading: reading[0]["source"] != entry["source"])
+    return readings[0] if readings else None
+
+
+def unowned(drawing, site):
+    """Why a site belongs to no device of the table."""
+    if site.kind == "mos":
+        found = " and ".join(f"{side} on {drawing.name_of(site.nets[side]) or 'an unlabelled net'}"
+                             for side in side_names(site.axis))
+        return f"finger at {drawing.where(site)} has no side on a drain net of the table: {found}"
+    kind = KINDS[site.kind]
+    name = drawing.name_of(site.nets[kind.group_by])
+    where = f"on {name}" if name else "on an unlabelled net"
+    return (f"{site.kind} site at {drawing.where(site)} has its {kind.group_by} {where}, "
+            f"which no device of the table uses")
+
+
 def assign_sites(drawing, report, table, sites):
     """{device: (active sites, own dummy sites)}, with every count compared against the table."""
     entries = table.get("devices", {})
     active = {name: [] for name in entries}
     dummies = {}
     for site in sites:
-        if not site.placed:
+        if not site.placed or site.device:
             continue
         if site.is_dummy():
-            dummies.setdefault(drawing.name_of(site.nets["emitter"]), []).append(site)
+            dummies.setdefault(drawing.name_of(next(iter(site.nets.values()))), []).append(site)
             continue
         kind = KINDS[site.kind]
-        names = {terminal: drawing.name_of(site.nets[terminal]) for terminal in kind.terminals}
-        owner = next((name for name, entry in entries.items()
-                      if entry["kind"] == site.kind and entry[kind.group_by] == names[kind.group_by]), None)
-        if owner is None:
-            where = f"on {names[kind.group_by]}" if names[kind.group_by] else "on an unlabelled net"
-            report.fail(f"{site.kind} site at {drawing.where(site)} has its {kind.group_by} {where}, "
-                        f"which no device of the table uses")
+        checked = kind.terminals + (("model",) if site.kind == "mos" else ())
+        readings = []
+        for name, entry in entries.items():
+            reading = read_terminals(drawing, site, entry) if entry["kind"] == site.kind else None
+            if reading:
+                names, side = reading
+                wrong = [terminal for terminal in checked if names[terminal] != entry[terminal]]
+                readings.append((len(wrong), name, names, side, wrong))
+        if not readings:
+            report.fail(unowned(drawing, site))
             continue
-        wrong = [terminal for terminal in kind.terminals if names[terminal] != entries[owner][terminal]]
+
+        # the device that the site fits best, the first in the table on a tie
+        _, owner, names, side, wrong = min(readings, key=lambda reading: reading[0])
         for terminal in wrong:
+            stated = entries[owner][terminal]
+            if terminal == "model":
+                report.fail(f"{owner} unit at {drawing.where(site)} is drawn as {names['model']} "
+                            f"({model_difference(names['model'], stated)}), table states {stated}")
+                continue
             where = f"on {names[terminal]}" if names[terminal] else "on an unlabelled net"
-            report.fail(f"{owner} unit at {drawing.where(site)}: {terminal} {where}, "
-                        f"table states {entries[owner][terminal]}")
+            report.fail(f"{owner} unit at {drawing.where(site)}: {terminal} {where}, table states {stated}")
         if wrong:
             continue
         site.device = f"{owner} unit"
+        site.drain_side = side
         active[owner].append(site)
 
     owners = {}
@@ -448,9 +608,94 @@ def assign_sites(drawing, report, table, sites):
     return {name: (active[name], owned[name]) for name in entries}
 
 
+def check_rows(drawing, report, table, sites):
+    """Counts the dummies at both ends of every row of fingers and sets them apart as end dummies.
+
+    A row is the fingers whose gates share both edges across their current and follow each other along it.
+    """
+    fingers = [site for site in sites if site.kind == "mos" and site.axis]
+    if not fingers:
+        return
+    expected = table.get("end_dummies", 0)
+    dummy_net = table.get("dummy_net")
+    rows = {}
+    for site in fingers:
+        box = site.box
+        edges = (box.bottom, box.top) if site.axis == "x" else (box.left, box.right)
+        rows.setdefault((site.axis, *edges), []).append(site)
+
+    bad = 0
+    for (axis, low, high), row in sorted(rows.items()):
+        row.sort(key=lambda site: site.box.left if axis == "x" else site.box.bottom)
+        name = f"row at {'y' if axis == 'x' else 'x'} = {drawing.um(low)} to {drawing.um(high)} um"
+        if all(site.is_dummy() for site in row):
+            bad += 1
+            report.fail(f"{name} holds {counted(len(row), 'dummy finger')} and no active finger")
+            for site in row:
+                site.device = "row dummy"
+            continue
+        for end, ordered in zip(side_names(axis), (row, row[::-1])):
+            run = list(takewhile(Site.is_dummy, ordered))
+            for site in run:
+                site.device = "end dummy"
+                net = drawing.name_of(site.nets["gate"])
+                if net != dummy_net:
+                    bad += 1
+                    report.fail(f"end dummy at {drawing.where(site)} is on {net or 'an unlabelled net'}, "
+                                f"table states {dummy_net}")
+            if len(run) != expected:
+                bad += 1
+                report.fail(f"{name}: {counted(len(run), 'end dummy', 'end dummies')} at the {end} end, "
+                            f"table states {expected}")
+    if not bad:
+        report.note(f"{counted(len(rows), 'row')} of fingers, {counted(expected, 'end dummy', 'end dummies')} "
+                    f"at each end")
+
+
+def check_dummy_models(drawing, report, table, sites):
+    """Dummy fingers are drawn as a model that the table's devices use."""
+    models = sorted({entry["model"] for entry in table.get("devices", {}).values() if entry["kind"] == "mos"})
+    for site in sites:
+        if site.kind != "mos" or not site.placed or not site.is_dummy() or site.model in models:
+            continue
+        who = site.device or "dummy"
+        stated = " or ".join(models) if models else "no MOS device"
+        report.fail(f"{who} at {drawing.where(site)} is drawn as {site.model}, table states {stated}")
+
+
+def check_mos_orientation(drawing, report, sites, devices):
+    """Every gate runs the same way, and each device has as many fingers with the drain on one side as on the other.
+
+    The two fingers of a unit face each other across their drain, so facing is held per device, not per finger.
+    """
+    placed = [site for site in sites if site.kind == "mos" and site.placed]
+    if not placed:
+        return
+    ranked = Counter(site.axis for site in placed).most_common()
+    if len(ranked) > 1 and ranked[0][1] == ranked[1][1]:
+        report.fail("the gate fingers run two ways and no way holds a majority")
+    else:
+        usual = ranked[0][0]
+        along = {"x": "y", "y": "x"}
+        for site in placed:
+            if site.axis != usual:
+                who = site.device or "finger"
+                report.fail(f"{who} at {drawing.where(site)} is turned against the others: its gate runs along "
+                            f"{along[site.axis]}, where the other gates run along {along[usual]}")
+
+    for name, (active, _) in devices.items():
+        if not active or active[0].kind != "mos":
+            continue
+        for first, second in (side_names("x"), side_names("y")):
+            count = Counter(site.drain_side for site in active if site.drain_side in (first, second))
+            if count[first] != count[second]:
+                report.fail(f"{name} has {counted(count[first], 'finger')} with the drain to the {first} and "
+                            f"{count[second]} to the {second}, where a matched device needs as many each way")
+
+
 def check_orientation(drawing, report, sites):
     """Every unit and dummy faces the same way, so that a gradient reaches each device alike."""
-    placed = [site for site in sites if site.placed]
+    placed = [site for site in sites if site.kind == "hbt" and site.placed]
     if not placed:
         return
     count = Counter(site.facing for site in placed)
@@ -556,14 +801,21 @@ def check_file(path, table=None):
     # sites of every kind that the table lists or the layout draws
     wanted = {entry["kind"] for entry in table.get("devices", {}).values()}
     sites = []
+    models = {entry["model"] for entry in table.get("devices", {}).values() if entry["kind"] == "mos"}
     for name, kind in KINDS.items():
         if name not in wanted and drawing.region(kind.marker).is_empty():
             continue
-        if needed_layers(drawing, report, kind.layers, f"{name} sites"):
+        layers = list(kind.layers)
+        if name == "mos":
+            layers += sorted({mark for model in models for mark in MODELS[model]})
+        if needed_layers(drawing, report, layers, f"{name} sites"):
             sites += kind.find(drawing, report)
 
+    check_rows(drawing, report, table, sites)
     devices = assign_sites(drawing, report, table, sites)
+    check_dummy_models(drawing, report, table, sites)
     check_orientation(drawing, report, sites)
+    check_mos_orientation(drawing, report, sites, devices)
     check_centroids(drawing, report, sites, devices)
 
     # a ring that lacks a layer is a broken ring, not an unreadable file

@@ -16,8 +16,10 @@ MIRROR = Matched(
 
 MATCHING = {
     "devices": {
-        "REF": {"kind": "mos", "drain": "DREF", "gate": "G", "source": "VSS", "units": 2, "dummies": 0},
-        "OUT": {"kind": "mos", "drain": "DOUT", "gate": "G", "source": "VSS", "units": 20, "dummies": 0},
+        "REF": {"kind": "mos", "model": "sg13_hv_nmos", "drain": "DREF", "gate": "G", "source": "VSS",
+                "units": 2, "dummies": 0},
+        "OUT": {"kind": "mos", "model": "sg13_hv_nmos", "drain": "DOUT", "gate": "G", "source": "VSS",
+                "units": 20, "dummies": 0},
     },
     "rings": {"VSS": "ptap"},
     "dummy_net": "VSS",

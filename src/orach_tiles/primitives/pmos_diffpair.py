@@ -15,8 +15,10 @@ PAIR = Matched(
 
 MATCHING = {
     "devices": {
-        "A": {"kind": "mos", "drain": "DA", "gate": "GA", "source": "S", "units": 8, "dummies": 0},
-        "B": {"kind": "mos", "drain": "DB", "gate": "GB", "source": "S", "units": 8, "dummies": 0},
+        "A": {"kind": "mos", "model": "sg13_hv_pmos", "drain": "DA", "gate": "GA", "source": "S",
+              "units": 8, "dummies": 0},
+        "B": {"kind": "mos", "model": "sg13_hv_pmos", "drain": "DB", "gate": "GB", "source": "S",
+              "units": 8, "dummies": 0},
     },
     "rings": {"VDD": "ntap"},
     "dummy_net": "VDD",

@@ -16,8 +16,10 @@ MIRROR = Matched(
 
 MATCHING = {
     "devices": {
-        "REF": {"kind": "mos", "drain": "DREF", "gate": "G", "source": "VDD", "units": 2, "dummies": 0},
-        "OUT": {"kind": "mos", "drain": "DOUT", "gate": "G", "source": "VDD", "units": 20, "dummies": 0},
+        "REF": {"kind": "mos", "model": "sg13_hv_pmos", "drain": "DREF", "gate": "G", "source": "VDD",
+                "units": 2, "dummies": 0},
+        "OUT": {"kind": "mos", "model": "sg13_hv_pmos", "drain": "DOUT", "gate": "G", "source": "VDD",
+                "units": 20, "dummies": 0},
     },
     "rings": {"VDD": "ntap"},
     "dummy_net": "VDD",

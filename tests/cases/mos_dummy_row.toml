@@ -1,0 +1,5 @@
+# a third row that holds a dummy and nothing else
+base = "mos_pair"
+
+[mos]
+rows = ["AB", "BA", "VSS [VSS] VSS"]

@@ -1,0 +1,2 @@
+base = "mos_pair"
+drop = ["ThickGateOx"]

@@ -1,0 +1,7 @@
+base = "mos_pair"
+
+[table]
+rings = {VSS = "ptap"}
+dummy_net = "VSS"
+devices.A = {kind = "mos", model = "sg13_hv_nmos", drain = "DA", gate = "GA", source = "S", units = 4, dummies = 0}
+devices.B = {kind = "mos", model = "sg13_hv_nmos", drain = "DB", gate = "GB", source = "S", units = 4, dummies = 0}

@@ -1,0 +1,8 @@
+base = "mos_pair"
+
+[table]
+rings = {VSS = "ptap"}
+dummy_net = "VSS"
+end_dummies = 1
+devices.A = {kind = "mos", drain = "DA", gate = "GA", source = "S", units = 4, dummies = 0}
+devices.B = {kind = "mos", model = "sg13_hv_nmos", drain = "DB", gate = "GB", source = "S", units = 4, dummies = 0}

@@ -1,0 +1,3 @@
+# the whole pmos_diffpair cell turned by m0 about its origin
+cell = "pmos_diffpair"
+transform = "m0"
