@@ -132,15 +132,11 @@ def test_built_cells_pass(leaf, tmp_path, capsys):
     assert code == 0, out
 
 
-UNEVEN_ROWS = ("the mirror's rows are stacked with gate levels between one pair of rows and strip tracks "
-               "between the next, so the gaps alternate and the reference row is off the array centroid in y")
-
-
 @pytest.mark.parametrize("name", [
     "nmos_diffpair",
     "pmos_diffpair",
-    pytest.param("nmos_mirror", marks=pytest.mark.xfail(strict=True, reason=UNEVEN_ROWS)),
-    pytest.param("pmos_mirror", marks=pytest.mark.xfail(strict=True, reason=UNEVEN_ROWS)),
+    "nmos_mirror",
+    "pmos_mirror",
 ])
 def test_built_mos_cell_passes(leaf, tmp_path, capsys, name):
     code = main([str(write_cell(name, tmp_path))])
@@ -318,7 +314,7 @@ MOS_MUTANTS = {
     "mos_end_dummies_2": "FAIL row at y = 0.000 to 1.000 um: 2 end dummies at the west end, table states 1",
     "mos_end_dummy_on_source": "FAIL end dummy at (-1.830, 0.500) is on S, table states VSS",
     "mos_dummy_mid_row": "FAIL dummy count: 1 dummy site on S, which no device of the table owns",
-    "mos_dummy_row": "FAIL row at y = 8.040 to 9.040 um holds 1 dummy finger and no active finger",
+    "mos_dummy_row": "FAIL row at y = 9.560 to 10.560 um holds 1 dummy finger and no active finger",
     "mos_drain_one_way": ("FAIL A has 0 fingers with the drain to the west and 2 to the east, "
                           "where a matched device needs as many each way"),
     "mos_gate_one_step_long": ("is 1.000 um wide and 0.505 um long, not 1.000 by 0.500 um as the others, "

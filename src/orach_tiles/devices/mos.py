@@ -1,5 +1,6 @@
 """sg13_hv_nmos and sg13_hv_pmos drawn from the layout rules: rows of fingers on a common diffusion."""
 
+import math
 from dataclasses import dataclass, field
 
 from ..draw import contacts_along, label, rect, via, via_stack
@@ -244,7 +245,7 @@ def draw_array(cell, polarity, rows, devices, source, rail, finger_width, length
     """
     if length < LEAST_LENGTH[polarity]:
         raise ValueError(f"L = {length} um is under the least {MODELS[polarity]} length {LEAST_LENGTH[polarity]} um")
-    order = [rail, source] + sorted({drain for drain, _ in devices.values()})
+    order = list(dict.fromkeys([rail, source] + sorted({drain for drain, _ in devices.values()})))
     plans = [plan_row(letters, devices, source, rail, length) for letters in rows]
 
     # rows centred on one line; unit counts that differ by whole units keep them on the grid
@@ -257,20 +258,17 @@ def draw_array(cell, polarity, rows, devices, source, rail, finger_width, length
             raise ValueError("rows must differ in width by an even number of grid steps to share a centre")
         offsets.append(left + snap(shift))
 
-    # rows stacked so that facing gates and facing tracks keep ROW_GAP
-    bottoms = []
-    y = 0.0
-    for index, plan in enumerate(plans):
-        flipped = index % 2 == 1
-        if index:
-            previous = plans[index - 1]
-            if flipped:
-                y += gate_extent(previous, finger_width) + ROW_GAP + gate_extent(plan, finger_width)
-            else:
-                y += track_extent(previous, order) + ROW_GAP + track_extent(plan, order)
-        bottoms.append(y)
-        y += finger_width
-
+    # Rows are stacked at one pitch, set by the widest band of facing gates or facing tracks, so
+    # that a palindromic pattern puts the middle row on the array's centroid.
+    bands = []
+    for index in range(1, len(plans)):
+        below, above = plans[index - 1], plans[index]
+        if index % 2 == 1:
+            bands.append(gate_extent(below, finger_width) + ROW_GAP + gate_extent(above, finger_width))
+        else:
+            bands.append(track_extent(below, order) + ROW_GAP + track_extent(above, order))
+    pitch = finger_width + math.ceil(max(bands, default=0.0) / GRID - 1e-6) * GRID
+    bottoms = [index * pitch for index in range(len(plans))]
     segments = {}
     for index, plan in enumerate(plans):
         frame = Frame(cell, offsets[index], bottoms[index], finger_width, index % 2 == 1)

@@ -97,19 +97,9 @@ The centroid figures that the tests expect are worked out from the site coordina
 
 ## Built cells
 
-`orach-tiles check build/gds/*.gds` on the cells built from this branch gives the following.
+`orach-tiles check build/gds/*.gds` on the cells built from main after the MOS part was merged gives MATCHING PASS for all seven cells, with a worst centroid error of 0.000 um in every matched cell. The rings alone pass with their enclosure not judged, since they hold no site.
 
-| cell | verdict | finding |
-|---|---|---|
-| hbt_pair | pass | |
-| ptap_ring | pass | enclosure not judged |
-| nwell_ring | pass | enclosure not judged |
-| nmos_diffpair | pass | |
-| pmos_diffpair | pass | |
-| nmos_mirror | fail | REF 0.855 um and OUT 0.057 um off the array centroid in y |
-| pmos_mirror | fail | REF 1.131 um and OUT 0.057 um off the array centroid in y |
-
-The mirrors fail on their geometry. Their rows are stacked with the gate levels of two rows between one pair and the strip tracks between the next, and the two gaps differ (in nmos_mirror the row centres are 2.00, 7.04, 16.04, 21.08 and 29.48 um). The reference row is therefore not midway between its neighbours, so with the reference in the middle row and the outputs spread evenly over the rows, the reference is off the outputs' centroid. tests/test_matching.py keeps both mirrors as expected failures until the generator is changed.
+The first mirrors failed here. Their rows were stacked with the gate levels of two rows between one pair and the strip tracks of two rows between the next, and the two gaps differed (in nmos_mirror the row centres were 2.00, 7.04, 16.04, 21.08 and 29.48 um). The reference row was therefore not midway between its neighbours, and REF was 0.855 um (nmos_mirror) and 1.131 um (pmos_mirror) off the array centroid in y. The generator now stacks every row at one pitch, set by the widest band, and both mirrors pass.
 
 ## Known misses
 
