@@ -3,7 +3,7 @@ Design review findings
 
 Each finding of the design reviews is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding is closed only when the part that covers it exists and runs in CI. The others name the part that will cover them and stay open.
 
-The findings come from five readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
+The findings come from five readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. G1 to G4 were found while the sg13_hv primitives were drawn, by the kit's DRC, the matching check and a reading of the generator. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
 
 .. list-table::
    :header-rows: 1
@@ -188,4 +188,28 @@ The findings come from five readings. O, L, B and S are the review of the first 
      - moderate
      - The collectors are held at 1 V by sources and a capped servo on each base forces 1 uA, so the node sees the device's gm. Every sample of seeds 1 to 24 converges, and ΔVBE at every corner is unchanged.
      - tests/test_pair_bench.py, and the seed runs recorded in doc/hbt_pair.md (Bench)
+     - closed
+   * - G1
+     - A diff pair's end dummy on the row's own diffusion has the tail node on its inner strip, so it can't have gate, source and drain on the rail, and LVS would keep it as an off device from the tail to the rail.
+     - moderate
+     - Where a row's sources are not on the rail, each end dummy is drawn on an Activ island of its own, Act.b from the row. The mirrors, whose sources are the rail, keep their dummies on the row's diffusion.
+     - signoff lvs of nmos_diffpair and pmos_diffpair, and tests/test_mos_device.py
+     - closed
+   * - G2
+     - pmos_mirror in five rows broke LU.a in the kit's DRC, with P+ active at its centre more than 20 um from the n-well tie.
+     - moderate
+     - pmos_mirror is drawn in three rows (3, 5 and 3 units), whose centre is 13.2 um from the tap.
+     - signoff drc of pmos_mirror
+     - closed
+   * - G3
+     - The mirrors' rows were stacked with gate bands and track bands of different heights, so the middle row holding the reference sat 0.855 um (nmos_mirror) and 1.131 um (pmos_mirror) off the array centroid in y.
+     - serious
+     - Every row is stacked at one pitch, set by the widest band, so a palindromic pattern puts the middle row on the centroid.
+     - the matching check on every built cell in CI (tests/test_matching.py, test_built_mos_cell_passes)
+     - closed
+   * - G4
+     - nwell_ring enclosed an estimate of pmos_mirror (36 x 22 um, single-finger units of 10 um²), which the drawn mirror (131 x 25 um, two-finger units of 100 um²) does not fit.
+     - moderate
+     - The ring is drawn around pmos_mirror's footprint, read from its generator.
+     - the matching check's ring enclosure on pmos_mirror, and signoff drc of nwell_ring
      - closed

@@ -14,7 +14,7 @@ The schematic is one ntap1 of the kit with both terminals on VDD, as ptap_ring u
 
 ## Enclosed box
 
-The box is read from pmos_mirror's generator (its footprint), so the ring follows any change of the mirror's rows or unit size. With the signed-off mirror it is 130.96 x 25.46 um, from (-65.48, -3.05) to (65.48, 22.41) um. No point inside it is more than 12.8 um from the tap, so P+ active anywhere inside meets LU.a (20 um). An earlier estimate of 36 x 22 um, made before pmos_mirror was drawn, assumed short single-finger units and is replaced by the drawn cell.
+The box is read from pmos_mirror's generator (its footprint), so the ring follows any change of the mirror's rows or unit size. With the signed-off mirror it is 130.96 x 26.37 um, from (-65.48, -2.44) to (65.48, 23.93) um. No point inside it is more than 13.2 um from the tap, so P+ active anywhere inside meets LU.a (20 um). An earlier estimate of 36 x 22 um, made before pmos_mirror was drawn, assumed short single-finger units and is replaced by the drawn cell.
 
 ## Figures
 
