@@ -6,11 +6,13 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(KIT)/libs.tech/klayout
 CELLS := hbt_pair ptap_ring nwell_ring
+# cells whose schematic exists before their layout
+SCHEMATIC_ONLY := nmos_mirror pmos_mirror nmos_diffpair pmos_diffpair
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAF := build/leaf/npn13G2_unit.gds
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_ONLY:%=build/netlist/%.spice)
 RUNS := build/signoff-runs
 
 # the netlist script reads the kit from the environment

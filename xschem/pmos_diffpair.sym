@@ -1,0 +1,34 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 60 -40 80 -40 {}
+L 4 60 -20 80 -20 {}
+L 4 -20 -80 -20 -60 {}
+L 4 20 -80 20 -60 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=DA dir=inout sim_pinnumber=1}
+B 5 77.5 -22.5 82.5 -17.5 {name=DB dir=inout sim_pinnumber=2}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=GA dir=inout sim_pinnumber=3}
+B 5 77.5 -42.5 82.5 -37.5 {name=GB dir=inout sim_pinnumber=4}
+B 5 -22.5 -82.5 -17.5 -77.5 {name=S dir=inout sim_pinnumber=5}
+B 5 17.5 -82.5 22.5 -77.5 {name=VDD dir=inout sim_pinnumber=6}
+T {GA} -55 -44 0 0 0.2 0.2 {}
+T {DA} -55 -24 0 0 0.2 0.2 {}
+T {GB} 55 -44 0 1 0.2 0.2 {}
+T {DB} 55 -24 0 1 0.2 0.2 {}
+T {S} -24 -56 0 0 0.2 0.2 {}
+T {VDD} 16 -56 0 0 0.2 0.2 {}
+T {@symname} -55 30 0 0 0.25 0.25 {}
+T {@name} 60 -78 0 1 0.25 0.25 {}
