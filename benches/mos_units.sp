@@ -11,8 +11,8 @@ INM 0 nm 2u
 IPM pm 0 2u
 
 * pair units at a quarter of a side's 2.5 uA, gates and drains as in the pair benches
-XNP nd ng ns 0 sg13_hv_nmos w=20u l=5u ng=2 m=1
-XPP pd pg ps vdd sg13_hv_pmos w=12u l=3.5u ng=2 m=1
+XNP nd ng ns 0 sg13_hv_nmos w=24u l=5u ng=2 m=1
+XPP pd pg ps vdd sg13_hv_pmos w=14u l=3.5u ng=2 m=1
 VNG ng 0 1.65
 VND nd 0 2.3
 INP ns 0 0.625u

@@ -179,7 +179,7 @@ def test_pmos_pair_spread_matches_pelgrom(card, tmp_path):
     figures = simulate(deck, tmp_path)
     assert figures["samples"] == SAMPLES, figures
 
-    expected = pair_offset_sigma(card["pmos"], 12, 3.5, figures["idgm_mv"], PAIR_UNITS)
+    expected = pair_offset_sigma(card["pmos"], 14, 3.5, figures["idgm_mv"], PAIR_UNITS)
     assert agrees(figures["sigma"], expected), (figures, expected)
 
 

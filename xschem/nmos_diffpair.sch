@@ -51,7 +51,7 @@ C {lab_pin.sym} 220 60 3 0 {name=l3 sig_type=std_logic lab=S}
 C {lab_pin.sym} 250 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MA1
 l=5u
-w=20u
+w=24u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -63,7 +63,7 @@ C {lab_pin.sym} 370 60 3 0 {name=l7 sig_type=std_logic lab=S}
 C {lab_pin.sym} 400 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 350 0 0 0 {name=MA2
 l=5u
-w=20u
+w=24u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -75,7 +75,7 @@ C {lab_pin.sym} 520 60 3 0 {name=l11 sig_type=std_logic lab=S}
 C {lab_pin.sym} 550 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MA3
 l=5u
-w=20u
+w=24u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -87,7 +87,7 @@ C {lab_pin.sym} 670 60 3 0 {name=l15 sig_type=std_logic lab=S}
 C {lab_pin.sym} 700 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 650 0 0 0 {name=MA4
 l=5u
-w=20u
+w=24u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -99,7 +99,7 @@ C {lab_pin.sym} 220 310 3 0 {name=l19 sig_type=std_logic lab=S}
 C {lab_pin.sym} 250 250 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=MB1
 l=5u
-w=20u
+w=24u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -111,7 +111,7 @@ C {lab_pin.sym} 370 310 3 0 {name=l23 sig_type=std_logic lab=S}
 C {lab_pin.sym} 400 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 350 250 0 0 {name=MB2
 l=5u
-w=20u
+w=24u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -123,7 +123,7 @@ C {lab_pin.sym} 520 310 3 0 {name=l27 sig_type=std_logic lab=S}
 C {lab_pin.sym} 550 250 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 250 0 0 {name=MB3
 l=5u
-w=20u
+w=24u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -135,7 +135,7 @@ C {lab_pin.sym} 670 310 3 0 {name=l31 sig_type=std_logic lab=S}
 C {lab_pin.sym} 700 250 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 650 250 0 0 {name=MB4
 l=5u
-w=20u
+w=24u
 ng=2
 m=1
 model=sg13_hv_nmos

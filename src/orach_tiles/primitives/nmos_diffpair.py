@@ -9,7 +9,7 @@ PAIR = Matched(
     rows=["ABBA", "BAAB"],
     devices={"A": ("DA", "GA"), "B": ("DB", "GB")},
     source="S", rail="VSS",
-    finger_width=10.0, length=5.0,
+    finger_width=12.0, length=5.0,
     left_nets=["DA", "GA", "S"], right_nets=["DB", "GB", "VSS"],
 )
 

@@ -9,7 +9,7 @@ PAIR = Matched(
     rows=["ABBA", "BAAB"],
     devices={"A": ("DA", "GA"), "B": ("DB", "GB")},
     source="S", rail="VDD",
-    finger_width=6.0, length=3.5,
+    finger_width=7.0, length=3.5,
     left_nets=["DA", "GA", "S"], right_nets=["DB", "GB", "VDD"],
 )
 
