@@ -310,7 +310,7 @@ def test_mos_swapped_units_fail(case, capsys):
 
 MOS_MUTANTS = {
     "mos_wrong_gate": "FAIL A unit at (0.440, 3.740): gate on GB, table states GA",
-    "mos_end_dummy_missing": "FAIL row at y = 0.000 to 10.000 um: 0 end dummies at the west end, table states 1",
+    "mos_end_dummy_missing": "FAIL row at y = 0.000 to 12.000 um: 0 end dummies at the west end, table states 1",
     "mos_end_dummies_2": "FAIL row at y = 0.000 to 1.000 um: 2 end dummies at the west end, table states 1",
     "mos_end_dummy_on_source": "FAIL end dummy at (-1.830, 0.500) is on S, table states VSS",
     "mos_dummy_mid_row": "FAIL dummy count: 1 dummy site on S, which no device of the table owns",
@@ -345,7 +345,7 @@ def test_mos_wrong_gate_leaves_b_alone(case, capsys):
 def test_mos_missing_end_dummy_moves_only_the_array(case, capsys):
     # the devices still agree, so the blame falls on a site outside them
     code, out = check(case("mos_end_dummy_missing"), capsys)
-    assert "A active, B active agree on (0.000, 11.120) um" in out
+    assert "A active, B active agree on (0.000, 13.120) um" in out
     assert "FAIL the array centroid is off the centroid that every device agrees on" in out
     assert "FAIL A active" not in out and "FAIL B active" not in out
 
