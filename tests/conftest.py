@@ -128,6 +128,12 @@ def build_case(name, folder):
         ptap_strip(top, left, bottom, right, top_edge)
         text(top, "VSS", (left + right) / 2, (bottom + top_edge) / 2)
 
+    return finish(case, top, folder, name)
+
+
+def finish(case, top, folder, name):
+    """Applies the case's edits and dropped layers, writes its GDS; returns the path and its table."""
+    layout = top.layout()
     edit_cell(case, top)
     for dropped in case.get("drop", []):
         layout.clear_layer(layer(layout, dropped))
@@ -262,13 +268,7 @@ def build_mos_case(name, folder):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(mos, "plan_row", plan)
         top = matched.build(layout)
-    edit_cell(case, top)
-    for dropped in case.get("drop", []):
-        layout.clear_layer(layer(layout, dropped))
-
-    path = Path(folder) / f"{name}.gds"
-    layout.write(str(path))
-    return path, case["table"]
+    return finish(case, top, folder, name)
 
 
 @pytest.fixture

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from spice import simulate
+
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -72,27 +74,6 @@ def agrees(measured, expected, tolerance=TOLERANCE):
     if not (math.isfinite(measured) and math.isfinite(expected)) or expected <= 0:
         raise ValueError(f"cannot compare {measured} with {expected}")
     return abs(measured / expected - 1) <= tolerance
-
-
-def simulate(deck_text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, HOME=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-
-    # the decks find the kit's libraries through the sourcepath of its .spiceinit
-    shutil.copy(MODELS.parent / ".spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as spiceinit:
-        spiceinit.write("set num_threads=1\n")
-
-    (folder / "deck.sp").write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    if result.returncode or re.search(r"error|too small|aborted", log, re.I):
-        raise RuntimeError(f"ngspice failed:\n{log[-2000:]}")
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M)}
-    if not figures:
-        raise RuntimeError(f"ngspice printed no figure:\n{log[-2000:]}")
-    return figures
 
 
 def netlist(cell, folder):

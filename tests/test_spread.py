@@ -1,11 +1,11 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice import simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
@@ -39,27 +39,10 @@ def area_sigma():
     return float(draws[0])
 
 
-def run(deck_text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, HOME=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-
-    # the decks find the kit's libraries through the sourcepath of its .spiceinit
-    shutil.copy(MODELS.parent / ".spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as spiceinit:
-        spiceinit.write("set num_threads=1\n")
-
-    (folder / "deck.sp").write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    assert not re.search(r"error|too small|aborted", log, re.I), log[-2000:]
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M)}
-
-
 def test_unit_spread_matches_area_term(tmp_path):
     deck = (ROOT / "benches" / "unit_spread.sp").read_text()
     assert "let samples = 2000\n" in deck
-    figures = run(deck.replace("let samples = 2000\n", f"let samples = {SMALL_RUN}\n"), tmp_path)
+    figures = simulate(deck.replace("let samples = 2000\n", f"let samples = {SMALL_RUN}\n"), tmp_path)
     assert figures.get("samples") == SMALL_RUN, figures
 
     # VBE = nf VT ln(IC / (area IS)), so a small area spread gives nf VT times its sigma
@@ -71,7 +54,7 @@ def test_unit_spread_matches_area_term(tmp_path):
 
 
 def test_area_acts_through_saturation_current(tmp_path):
-    figures = run((ROOT / "benches" / "unit_area.sp").read_text(), tmp_path)
+    figures = simulate((ROOT / "benches" / "unit_area.sp").read_text(), tmp_path)
     ideal_mv = -emission_voltage_mv() * math.log(1.1)
 
     # the reverse Early voltage (ver = 5.3 V) adds about 0.6 % to the ideal law
