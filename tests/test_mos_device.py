@@ -44,6 +44,19 @@ def test_pair_row_puts_each_dummy_on_an_island_of_its_own():
     assert gap == pytest.approx(RULES["Act.b"])
 
 
+def test_four_finger_unit_keeps_both_drain_strips():
+    row = mos.plan_row("AB", {"A": ("DA", "GA"), "B": ("DB", "GB")}, "VSS", "VSS", 1.0, fingers=4)
+    nets = [strip.net for strip in row.strips]
+    assert nets == ["VSS", "VSS", "DA", "VSS", "DA", "VSS", "DB", "VSS", "DB", "VSS", "VSS"]
+    assert [finger.net for finger in row.fingers if not finger.dummy] == ["GA"] * 4 + ["GB"] * 4
+
+
+@pytest.mark.parametrize("fingers", [0, 1, 3])
+def test_odd_finger_count_is_refused(fingers):
+    with pytest.raises(ValueError, match="even number"):
+        mos.plan_row("A", {"A": ("D", "G")}, "S", "S", 1.0, fingers=fingers)
+
+
 def test_unequal_rows_share_one_centre():
     layout = db.Layout()
     layout.dbu = DBU
@@ -72,7 +85,7 @@ def test_every_finger_has_the_unit_size_in_thick_oxide(name):
     layout, cell = drawn(matched)
     gates = (region(layout, cell, "GatPoly") & region(layout, cell, "Activ")).merged()
     units = sum(len(row) for row in matched.rows)
-    assert gates.count() == 2 * units + 2 * len(matched.rows)
+    assert gates.count() == matched.fingers * units + 2 * len(matched.rows)
     for polygon in gates.each():
         box = polygon.bbox()
         assert polygon.is_box()

@@ -94,20 +94,23 @@ class Row:
         return [net for net in order if net in present]
 
 
-def plan_row(letters, devices, source, rail, length):
+def plan_row(letters, devices, source, rail, length, fingers=2):
     """Strips and fingers of one row of units, an end dummy on each side.
 
-    A unit is two fingers on either side of its own drain strip, so that no drain strip is shared
-    between devices. devices maps a unit letter to (drain net, gate net). The dummies share the row's diffusion when
-    its sources are on the rail; otherwise each dummy gets an island of its own on the rail.
+    A unit is an even number of fingers, each pair on either side of a drain strip of its own, so
+    that no drain strip is shared between devices. devices maps a unit letter to (drain net, gate
+    net). The dummies share the row's diffusion when its sources are on the rail; otherwise each
+    dummy gets an island of its own on the rail.
     """
+    if fingers < 2 or fingers % 2:
+        raise ValueError(f"a unit of {fingers} fingers can't keep its drain strips to itself; give an even number")
     if source == rail:
         islands = [[("strip", rail), ("dummy", rail), ("strip", source)]]
     else:
         islands = [[("strip", rail), ("dummy", rail), ("strip", rail)], [("strip", source)]]
     for letter in letters:
         drain, gate = devices[letter]
-        islands[-1] += [("gate", gate), ("strip", drain), ("gate", gate), ("strip", source)]
+        islands[-1] += [("gate", gate), ("strip", drain), ("gate", gate), ("strip", source)] * (fingers // 2)
     if source == rail:
         islands[-1] += [("dummy", rail), ("strip", rail)]
     else:
@@ -238,7 +241,7 @@ def _outer_strip(row, finger):
     return left[-1] if len(left) < len(right) else right[0]
 
 
-def draw_array(cell, polarity, rows, devices, source, rail, finger_width, length):
+def draw_array(cell, polarity, rows, devices, source, rail, finger_width, length, fingers=2):
     """Rows of units from the bottom, each row mirrored against the one below, with Metal2 runs.
 
     Returns the drawn geometry; every net's Metal2 points are listed for the straps.
@@ -246,7 +249,7 @@ def draw_array(cell, polarity, rows, devices, source, rail, finger_width, length
     if length < LEAST_LENGTH[polarity]:
         raise ValueError(f"L = {length} um is under the least {MODELS[polarity]} length {LEAST_LENGTH[polarity]} um")
     order = list(dict.fromkeys([rail, source] + sorted({drain for drain, _ in devices.values()})))
-    plans = [plan_row(letters, devices, source, rail, length) for letters in rows]
+    plans = [plan_row(letters, devices, source, rail, length, fingers) for letters in rows]
 
     # rows centred on one line; unit counts that differ by whole units keep them on the grid
     widest = max(plan.width for plan in plans)
@@ -352,10 +355,11 @@ class Matched:
     length: float
     left_nets: list
     right_nets: list
+    fingers: int = 2
 
     def draw(self, cell):
         return draw_array(cell, self.polarity, self.rows, self.devices, self.source, self.rail,
-                          self.finger_width, self.length)
+                          self.finger_width, self.length, self.fingers)
 
     def footprint(self):
         """The box in um inside the ring."""
