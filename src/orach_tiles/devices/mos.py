@@ -43,6 +43,10 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def snap_up(value):
+    return math.ceil(value / GRID - 1e-6) * GRID
+
+
 @dataclass
 class Strip:
     """A source or drain strip; its contact column keeps Cnt.f from the gates and Cnt.c from the Activ edge."""
@@ -220,12 +224,14 @@ def draw_row(frame, row, width, order, segments):
             low, high = centre - PAD_HALF, centre + PAD_HALF
             frame.rect("Metal1", min(pad[0], outer.centre - RULES["M1.a"] / 2), low,
                        max(pad[1], outer.centre + RULES["M1.a"] / 2), high)
-            frame.contacts(pad[0], low, pad[1], high, RULES["M1.c1"])
+            frame.contacts(pad[0], centre - contact_half, pad[1], centre + contact_half, RULES["M1.c1"])
             continue
         centre = level_y(width, levels[finger.net])
         frame.rect("GatPoly", finger.x1, -RULES["Gat.c"], finger.x2, centre + contact_half + RULES["Cnt.d"])
-        frame.rect("Metal1", pad[0], centre - PAD_HALF, pad[1], centre + PAD_HALF)
-        frame.contacts(pad[0], centre - PAD_HALF, pad[1], centre + PAD_HALF, RULES["M1.c1"])
+        # a short gate's pad grows in height to keep M1.d
+        half = max(PAD_HALF, snap_up(RULES["M1.d"] / (pad[1] - pad[0]) / 2))
+        frame.rect("Metal1", pad[0], centre - half, pad[1], centre + half)
+        frame.contacts(pad[0], centre - contact_half, pad[1], centre + contact_half, RULES["M1.c1"])
         frame.via(finger.centre, centre)
         segments.setdefault(finger.net, []).append((frame.x0 + finger.centre, frame.y(centre)))
 
@@ -270,7 +276,7 @@ def draw_array(cell, polarity, rows, devices, source, rail, finger_width, length
             bands.append(gate_extent(below, finger_width) + ROW_GAP + gate_extent(above, finger_width))
         else:
             bands.append(track_extent(below, order) + ROW_GAP + track_extent(above, order))
-    pitch = finger_width + math.ceil(max(bands, default=0.0) / GRID - 1e-6) * GRID
+    pitch = finger_width + snap_up(max(bands, default=0.0))
     bottoms = [index * pitch for index in range(len(plans))]
     segments = {}
     for index, plan in enumerate(plans):
