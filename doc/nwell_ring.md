@@ -18,14 +18,14 @@ The box is read from pmos_mirror's generator (its footprint), so the ring follow
 
 ## Figures
 
-The figures come from `signoff run signoff/tiles.toml` on main after nwell_ring was merged (build/signoff/tiles/report.json), and the matching figures from `orach-tiles check build/gds/nwell_ring.gds`.
+The figures come from `signoff run signoff/tiles.toml` on main after the sg13_hv primitives were merged (build/signoff/tiles/report.json), and the matching figures from `orach-tiles check build/gds/nwell_ring.gds`.
 
 | figure | value |
 |---|---|
 | DRC (kit deck) | no violation |
-| cell size (NWell) | 38.48 x 24.48 um |
-| area | 941.99 um² (nwell_ring.area_um2) |
-| wiring capacitance | 4.905 fF (nwell_ring.wiring_fF) |
+| cell size (NWell) | 133.44 x 28.85 um |
+| area | 3849.7 um² (nwell_ring.area_um2) |
+| wiring capacitance | 12.82 fF (nwell_ring.wiring_fF) |
 | LVS | fails with "the schematic holds no device" ('tool:' row) |
 | matching check | ring VDD is closed and contacted, MATCHING PASS |
 
