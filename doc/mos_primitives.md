@@ -150,7 +150,7 @@ tests/test_mos_spread.py runs 250 mismatch draws (setseed 1) of nmos_mirror in t
 
 ### Device generator
 
-The sg13_hv devices are drawn by the package's own generator (src/orach_tiles/devices/mos.py) from the layout rules (SG13G2 Layout Rules Rev. 0.4). No kit PCell is called. A primitive is described by its polarity, its rows of unit letters from the bottom, the drain and gate net of each letter, the source and rail nets, the finger width W and the gate length L. A unit is two fingers on either side of its own drain strip (S G D G S), so that no drain strip is shared between devices and neighbouring units share their source strips. Every row ends in one dummy finger on each side whose gate, source and drain are on the rail. Where the sources are on the rail (the mirrors) the dummies share the row's diffusion. Where they are not (the pairs, whose sources are the tail node) each dummy stands on an island of its own, Act.b from the row.
+The sg13_hv devices are drawn by the package's own generator (src/orach_tiles/devices/mos.py) from the layout rules (SG13G2 Layout Rules Rev. 0.4). No kit PCell is called. A primitive is described by its polarity, its rows of unit letters from the bottom, the drain and gate net of each letter, the source and rail nets, the finger width W, the gate length L and the fingers of a unit. A unit is an even number of fingers, each pair on either side of a drain strip of its own (S G D G S for the two fingers of every signed-off unit), so that no drain strip is shared between devices and neighbouring units share their source strips. Every row ends in one dummy finger on each side whose gate, source and drain are on the rail. Where the sources are on the rail (the mirrors) the dummies share the row's diffusion. Where they are not (the pairs, whose sources are the tail node) each dummy stands on an island of its own, Act.b from the row.
 
 | parameter | meaning |
 |---|---|
@@ -158,7 +158,8 @@ The sg13_hv devices are drawn by the package's own generator (src/orach_tiles/de
 | rows | unit letters of each row from the bottom. Rows alternate in orientation, so each is the mirror image of its neighbour. |
 | devices | drain and gate net of each letter |
 | source, rail | the net of the source strips, and the net of the dummies, the bulk and the ring |
-| finger width | W of one finger in um. The schematic's w of a unit is twice this, with ng = 2. |
+| finger width | W of one finger in um. The schematic's w of a unit is this times its fingers. |
+| fingers | fingers of a unit, an even number, the schematic's ng (2 in every signed-off cell) |
 | length | L in um, at least Gat.a3 (0.45 um) for NMOS and Gat.a4 (0.40 um) for PMOS |
 
 | item | value | rule |
@@ -167,7 +168,7 @@ The sg13_hv devices are drawn by the package's own generator (src/orach_tiles/de
 | strip at an Activ end | 0.34 um, the contact 0.07 um from the edge | Cnt.a + Cnt.f + Cnt.c, at least Act.c |
 | contacts in a strip | one column, pitch at least 0.36 um | Cnt.a + Cnt.b1, Cnt.c at both ends |
 | gate contacts | on the gate's own poly, 0.14 um beyond the Activ, a row along L | Cnt.e, Cnt.d |
-| gate pad | Metal1 inset 0.07 um from the poly edges | M1.b from the strips' Metal1 |
+| gate pad | Metal1 inset 0.07 um from the poly edges, taller on a short gate | M1.b from the strips' Metal1, M1.d |
 | dummy gate | contacted below the row and joined on Metal1 to its outer strip | |
 | ThickGateOx | over the rows' Activ by 0.34 um | TGO.a, TGO.c |
 | pSD (PMOS) | over the rows' Activ by 0.40 um | pSD.c, pSD.i1 |
