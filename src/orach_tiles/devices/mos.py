@@ -3,8 +3,11 @@
 import math
 from dataclasses import dataclass, field
 
-from ..draw import contacts_along, label, rect, via, via_stack
-from ..tech import GRID, RULES
+import klayout.db as db
+
+from ..draw import contacts_along, ensure_layers, label, rect, via, via_stack
+from ..tech import DBU, GRID, RULES
+from .taps import NTAP_WIDTH, TAP_WIDTH, ntap_ring, ptap_ring
 
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 LEAST_LENGTH = {"n": RULES["Gat.a3"], "p": RULES["Gat.a4"]}
@@ -170,7 +173,6 @@ class Geometry:
 
     box: tuple = ()
     runs: dict = field(default_factory=dict)
-    activ: tuple = ()
 
     def heights(self, net):
         return sorted(y for name, y in self.runs if name == net)
@@ -237,7 +239,10 @@ def draw_row(frame, row, width, order, segments):
 
 
 def _outer_strip(row, finger):
-    """The strip on the far side of an end dummy from the units."""
+    """The strip beside a dummy on the side of the nearer row end, to which its gate is tied.
+
+    The test cases also draw dummies inside a row, so the side is found, not assumed.
+    """
     left = [strip for strip in row.strips if strip.x2 <= finger.x1 + GRID / 2]
     right = [strip for strip in row.strips if strip.x1 >= finger.x2 - GRID / 2]
     if not left:
@@ -304,7 +309,7 @@ def draw_array(cell, polarity, rows, devices, source, rail, finger_width, length
     top = bottoms[-1] + finger_width
     last = plans[-1]
     top += (gate_extent(last, finger_width) if len(plans) % 2 == 1 else track_extent(last, order))
-    return Geometry(box=(left, bottom, left + widest, top), runs=runs, activ=activ)
+    return Geometry(box=(left, bottom, left + widest, top), runs=runs)
 
 
 def strap_x(net, geometry, left_nets, right_nets):
@@ -342,9 +347,9 @@ def draw_straps(cell, geometry, left_nets, right_nets, rail, ring_y):
         label(cell, "Metal3", net, x - STRAP_WIDTH / 2, max(low, high - LABEL_LENGTH), x + STRAP_WIDTH / 2, high)
 
 
-
-# ring around the straps, and the tap width of each polarity's ring
+# gap from the straps to the ring; each polarity's ring cell, tap width and generator
 RING_GAP = 1.0
+RINGS = {"n": ("ptap_ring", TAP_WIDTH, ptap_ring), "p": ("nwell_ring", NTAP_WIDTH, ntap_ring)}
 
 
 @dataclass
@@ -369,9 +374,6 @@ class Matched:
 
     def footprint(self):
         """The box in um inside the ring."""
-        import klayout.db as db
-        from ..draw import ensure_layers
-        from ..tech import DBU
         scratch = db.Layout()
         scratch.dbu = DBU
         ensure_layers(scratch)
@@ -379,17 +381,12 @@ class Matched:
         return outline(geometry, self.left_nets, self.right_nets, RING_GAP)
 
     def build(self, layout):
-        import klayout.db as db
-        from .taps import NTAP_WIDTH, TAP_WIDTH, ntap_ring, ptap_ring
         cell = layout.create_cell(self.name)
         geometry = self.draw(cell)
         inner = outline(geometry, self.left_nets, self.right_nets, RING_GAP)
-        tap = TAP_WIDTH if self.polarity == "n" else NTAP_WIDTH
+        ring_name, tap, draw_ring = RINGS[self.polarity]
         draw_straps(cell, geometry, self.left_nets, self.right_nets, self.rail, inner[1] - tap / 2)
-        ring = layout.create_cell("ptap_ring" if self.polarity == "n" else "nwell_ring")
-        if self.polarity == "n":
-            ptap_ring(ring, *inner, net=self.rail)
-        else:
-            ntap_ring(ring, *inner, net=self.rail)
+        ring = layout.create_cell(ring_name)
+        draw_ring(ring, *inner, net=self.rail)
         cell.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
         return cell
