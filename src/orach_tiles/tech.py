@@ -37,6 +37,19 @@ LAYERS = {
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
     "Metal5.text": (67, 25),
+    "SalBlock": (28, 0),
+    "MIM": (36, 0),
+    "EXTBlock": (111, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "PolyRes": (128, 0),
+    "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -67,7 +80,16 @@ RULES = {
     "V1.a": 0.19, "V1.b": 0.22, "V1.c1": 0.05,
     "Vn.a": 0.19, "Vn.b": 0.22, "Vn.c1": 0.05,
     "npnG2.c": 0.20, "npnG2.e": 0.27,
-    "LU.d1": 6.0,
+    "LU.b": 20.0, "LU.d1": 6.0,
+    "Sal.a": 0.42, "Sal.b": 0.42, "Sal.c": 0.20, "Sal.d": 0.20, "Sal.e": 0.20,
+    "Rppd.a": 0.50, "Rppd.b": 0.18, "Rppd.c": 0.20, "Rppd.d": 0.18, "Rppd.e": 0.50,
+    "Gat.e": 0.09,
+    "M1.f": 0.60, "Mn.f": 0.60,
+    "MIM.a": 1.14, "MIM.b": 0.60, "MIM.c": 0.60, "MIM.d": 0.36, "MIM.e": 0.60, "MIM.f": 1.30, "MIM.g": 5625.0,
+    "TV1.a": 0.42, "TV1.b": 0.42, "TV1.c": 0.10, "TV1.d": 0.42,
+    "TM1.a": 1.64, "TM1.b": 1.64,
+    "TV2.a": 0.90, "TV2.b": 1.06, "TV2.c": 0.50, "TV2.d": 0.50,
+    "TM2.a": 2.00, "TM2.b": 2.00, "TM2.bR": 5.00,
 }
 
 
