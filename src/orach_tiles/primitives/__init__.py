@@ -1,9 +1,10 @@
 """One module a cell; each has NAME, MATCHING and build(layout), or build(layout, inner) for a ring."""
 
-from . import hbt_pair, nmos_diffpair, nmos_mirror, nwell_ring, pmos_diffpair, pmos_mirror, ptap_ring
+from . import hbt_pair, nmos_diffpair, nmos_mirror, nwell_ring, pmos_diffpair, pmos_mirror, ptap_ring, rppd_string
 
 CELLS = {module.NAME: module for module in
-         (hbt_pair, nmos_mirror, pmos_mirror, nmos_diffpair, pmos_diffpair, nwell_ring, ptap_ring)}
+         (hbt_pair, nmos_mirror, pmos_mirror, nmos_diffpair, pmos_diffpair, nwell_ring, ptap_ring,
+          rppd_string)}
 
 # what each ring cell is drawn around, as a box in um
 ENCLOSES = {
