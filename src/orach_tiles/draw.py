@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .tech import CUT_RULES, GRID, LAYERS, METALS, RULES, VIAS, box, layer, units
+from .tech import CUT_RULES, GRID, LAYERS, METALS, RULES, SPACE_RULES, VIAS, box, layer, units
 
 # via stack pads, square and large enough for Mn.d
 STACK_PAD = 0.4
@@ -31,6 +31,32 @@ def via(cell, lower, upper, x, y, pad=None):
     for metal, enclosure in ((lower, below), (upper, above)):
         side = pad / 2 if pad else half + enclosure
         rect(cell, metal, x - side, y - side, x + side, y + side)
+
+
+def via_array(cell, lower, upper, x, y, columns, rows):
+    """A block of cuts at the plain via space, centred on (x, y), with endcap enclosure all round.
+
+    Keep columns or rows at three or fewer, because a larger array needs the wider array space.
+    """
+    cut = VIAS[lower, upper]
+    width, below, above = (RULES[name] for name in CUT_RULES[cut])
+    space = RULES[SPACE_RULES[cut]]
+    pitch = width + space
+    span_x, span_y = columns * pitch - space, rows * pitch - space
+    x0, y0 = x - span_x / 2, y - span_y / 2
+    for column in range(columns):
+        for row in range(rows):
+            left, bottom = x0 + column * pitch, y0 + row * pitch
+            rect(cell, cut, left, bottom, left + width, bottom + width)
+    for metal, enclosure in ((lower, below), (upper, above)):
+        rect(cell, metal, x0 - enclosure, y0 - enclosure, x0 + span_x + enclosure, y0 + span_y + enclosure)
+
+
+def array_side(lower, upper, cuts):
+    """Side of the metal pad that via_array() draws for a line of this many cuts."""
+    cut = VIAS[lower, upper]
+    width, below, above = (RULES[name] for name in CUT_RULES[cut])
+    return cuts * (width + RULES[SPACE_RULES[cut]]) - RULES[SPACE_RULES[cut]] + 2 * max(below, above)
 
 
 def via_stack(cell, lower, upper, x, y):

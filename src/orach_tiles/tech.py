@@ -65,6 +65,9 @@ CUT_RULES = {
     "Via4": ("Vn.a", "Vn.c1", "Mn.c1"),
 }
 
+# space between cuts of one via array of three rows or fewer
+SPACE_RULES = {"Via1": "V1.b", "Via2": "Vn.b", "Via3": "Vn.b", "Via4": "Vn.b"}
+
 # rule values, named after the layout rules
 RULES = {
     "NW.a": 0.62, "NW.c1": 0.62, "NW.e": 0.24,

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..draw import contacts_along, label, rect, via
+from ..draw import array_side, contacts_along, label, rect, via_array
 from ..tech import GRID, RULES
 from .taps import TAP_WIDTH, ptap_ring
 
@@ -13,9 +13,14 @@ from .taps import TAP_WIDTH, ptap_ring
 CONTACT_SPACE = RULES["Rppd.c"]
 HEAD = RULES["Rppd.c"] + RULES["Cnt.a"] + RULES["Cnt.d"]
 
-# Metal1 over the contacts, tall enough to land a Via1 with its endcaps
-HEAD_METAL = RULES["V1.a"] + 2 * RULES["V1.c1"]
-HEAD_METAL_BELOW = (HEAD_METAL - RULES["Cnt.a"]) / 2
+# Every join lands on a block of cuts rather than one, because a single Via1 or Via2 is about
+# 9 ohm and the joins of R3 would then add 2 % to it against about 1.8 % on the rest of the string.
+VIA_COLUMNS = 3
+VIA_ROWS = 2
+
+# Metal1 over the contacts runs outward past the head to hold the Via1 block
+HEAD_METAL = array_side("Metal1", "Metal2", VIA_ROWS)
+HEAD_METAL_INSIDE = RULES["M1.c1"]
 
 # implant and marks around the poly; EXTBlock is drawn as wide as the SalBlock overhang
 IMPLANT = RULES["Rppd.b"]
@@ -44,10 +49,13 @@ class Segment:
         return (self.x1 + self.x2) / 2
 
 
-def head_metal(x1, x2, contact_low):
-    """Metal1 box over a head's contact row whose lower edge is contact_low."""
-    bottom = contact_low - HEAD_METAL_BELOW
-    return (x1, bottom, x2, bottom + HEAD_METAL)
+def head_metal(x1, x2, contact_low, outward):
+    """Metal1 box over a head's contact row whose lower edge is contact_low, running outward (+1 up, -1 down)."""
+    if outward > 0:
+        bottom = contact_low - HEAD_METAL_INSIDE
+        return (x1, bottom, x2, bottom + HEAD_METAL)
+    top = contact_low + RULES["Cnt.a"] + HEAD_METAL_INSIDE
+    return (x1, top - HEAD_METAL, x2, top)
 
 
 def segment(cell, x, y, width, length):
@@ -65,7 +73,7 @@ def segment(cell, x, y, width, length):
     high_contact = top + CONTACT_SPACE
     for contact in (low_contact, high_contact):
         contacts_along(cell, x, contact, x + width, contact + RULES["Cnt.a"], RULES["Cnt.d"])
-    low, high = head_metal(x, x + width, low_contact), head_metal(x, x + width, high_contact)
+    low, high = head_metal(x, x + width, low_contact, -1), head_metal(x, x + width, high_contact, 1)
     rect(cell, "Metal1", *low)
     rect(cell, "Metal1", *high)
     return Segment(x, x + width, low, high)
@@ -89,11 +97,12 @@ def resistance(width, length, sheet=260.0, head=35e-6, narrowing=0.006):
 
 
 # wiring: Metal2 stubs from the heads to Metal3 tracks in the channels between rows
-STUB_HALF = 0.15
+STUB_HALF = array_side("Metal1", "Metal2", VIA_COLUMNS) / 2
 STUB_OFFSET = 0.75
-TRACK_HALF = 0.15
-TRACK_PITCH = 0.6
-TRACK_CLEAR = 0.3
+TRACK_HALF = array_side("Metal2", "Metal3", VIA_ROWS) / 2
+TRACK_PITCH = 2 * TRACK_HALF + RULES["Mn.e"]
+# tracks start where the head Metal1 ends, so that the two via blocks of a stub never stack
+TRACK_CLEAR = HEAD_METAL - HEAD_METAL_INSIDE - RULES["Cnt.a"] - RULES["Cnt.d"]
 CHANNEL_LEAST = 1.0
 
 # segments of one row stand at their width plus this space
@@ -246,6 +255,7 @@ class String:
 
         connections = []
         junctions = []
+        owners = []
         for letter, steps in zip(self.counts, chains):
             for index in range(len(steps) - 1):
                 (unit, _, leave), (after, entry, _) = steps[index], steps[index + 1]
@@ -253,11 +263,23 @@ class String:
             first, entry, _ = steps[0]
             if junctions:
                 junctions[-1].heads.append(head(first, entry))
+                owners[-1].append(letter)
             else:
                 junctions.append(Connection(self.ports[0], entry, [head(first, entry)], port=True))
+                owners.append([letter])
             last, _, leave = steps[-1]
             junctions.append(Connection(self.ports[len(junctions)], leave, [head(last, leave)], port=True))
-        connections += junctions
+            owners.append([letter])
+
+        # An inner port senses at the head of the shorter of its two resistors, on a track of its own.
+        # The run between the two heads then adds to the longer resistor, where it is a smaller part.
+        for junction, letters in zip(junctions, owners):
+            if len(junction.heads) == 1:
+                connections.append(junction)
+                continue
+            shorter = min(range(2), key=lambda side: self.counts[letters[side]])
+            connections.append(Connection(junction.net, junction.channel, junction.heads))
+            connections.append(Connection(junction.net, junction.channel, [junction.heads[shorter]], port=True))
 
         # channel heights from their tracks, then the rows between them
         ring_west = -RING_GAP
@@ -285,9 +307,9 @@ class String:
                 column = round((x - self.width / 2) / pitch)
                 metal = drawn[row, column].low if end == "low" else drawn[row, column].high
                 level = (metal[1] + metal[3]) / 2
-                via(cell, "Metal1", "Metal2", x, level)
+                via_array(cell, "Metal1", "Metal2", x, level, VIA_COLUMNS, VIA_ROWS)
                 rect(cell, "Metal2", x - STUB_HALF, level, x + STUB_HALF, y)
-                via(cell, "Metal2", "Metal3", x, y)
+                via_array(cell, "Metal2", "Metal3", x, y, VIA_COLUMNS, VIA_ROWS)
             low, high = spans[id(connection)]
             rect(cell, "Metal3", low, y - TRACK_HALF, high, y + TRACK_HALF)
             if connection.port:
