@@ -86,14 +86,14 @@ def cover(cell, x1, y, x2, length):
     rect(cell, "EXTBlock", x1 - BLOCK, y - HEAD - BLOCK, x2 + BLOCK, y + length + HEAD + BLOCK)
 
 
-def resistance(width, length, sheet=260.0, head=35e-6, narrowing=0.006):
+def resistance(width, length, sheet=260.0, head=35e-6, widening=0.012):
     """The kit's rppd equation for one straight segment (w and l in um), in ohm.
 
-    sheet is rsh_rppd at the typical corner, head the contact resistance rzspec in ohm m at
-    each end, and narrowing the width the model adds to w (xw).
+    sheet is rsh_rppd at the typical corner and head the contact resistance rzspec in ohm m at
+    each end. The kit's subcircuit widens w by 0.006 um to weff, and its r3_cmc card adds its
+    own xw of 0.006 um on top, so the body sees w + 0.012 um.
     """
-    effective = width + narrowing
-    return sheet * length / effective + 2 * head / (width * 1e-6)
+    return sheet * length / (width + widening) + 2 * head / (width * 1e-6)
 
 
 # wiring: Metal2 stubs from the heads to Metal3 tracks in the channels between rows
