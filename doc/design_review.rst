@@ -219,3 +219,9 @@ The findings come from five readings. O, L, B and S are the review of the first 
      - A short gate's pad grows in height to keep M1.d, and gate contacts are always laid along the gate. A variant of both pairs at the least lengths with four fingers a unit then passed the kit's DRC (a scratch run of `signoff run --only drc`, not kept in CI).
      - tests/test_mos_device.py for the finger count; the kit's DRC on the signed-off cells
      - closed
+   * - S1
+     - The string's joins landed on single Via1 and Via2 cuts, about 9 ohm each in the kit's extraction, and each inner port was sensed at the far end of its junction track. Extracted with wire resistance, R3 gained 174 ohm (2.1 %) against 1.9 % for the whole string, so the ratio read −0.18 % at tt and −0.20 % at ff against the ±0.1 % row. Extracted with capacitance only, the same layout read −0.0002 %.
+     - serious
+     - Every join lands on blocks of six cuts (3 x 2), and A and B are sensed at R3's own heads on tracks of their own, so the run to the next resistor adds to R2 or R4, where it is a far smaller part. The string is extracted with wire resistance (parasitics = "rc"). The ratio then reads +0.014 % at tt.
+     - `signoff sim signoff/tiles.toml string` at every corner, on the cell extracted with wire resistance
+     - closed
