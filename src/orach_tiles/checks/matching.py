@@ -13,13 +13,18 @@ from ..tech import GRID, LAYERS, METALS
 
 # conductors from the taps up, each joined to the next through the cut between them
 TAPS = ["ptap", "ntap"]
-STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+LABELLED = [*METALS, "TopMetal1", "TopMetal2"]
 TAP_WORDS = {"ptap": "p+ tap", "ntap": "n+ tap"}
 DIRECTIONS = {(1, 0): "east", (-1, 0): "west", (0, 1): "north", (0, -1): "south"}
 SIDES = {name: step for step, name in DIRECTIONS.items()}
 
 # MOS models that a table may name, with the marks that their fingers lie under
 MODELS = {"sg13_hv_nmos": ["ThickGateOx"], "sg13_hv_pmos": ["ThickGateOx", "pSD", "NWell"]}
+
+# marks over every rppd body
+RPPD_MARKS = ["SalBlock", "pSD"]
 
 
 class Report:
@@ -103,28 +108,34 @@ class Drawing:
         # active under a gate is transistor diffusion, never tap, whatever its implant
         transistors = active.overlapping(gate)
         taps = active - transistors
+
+        # GatPoly under PolyRes is a resistor body, so it must not join the two heads
         self.conductors = {
             "ptap": (taps & psd) - well,
             "ntap": (taps - psd - nsd_block) & well,
             "diffusion": transistors - gate,
-            "gate": gate,
+            "poly": gate - self.region("PolyRes"),
         }
-        for name in STACK:
+        for name in (*STACK, "MIM", "Vmim"):
             self.conductors[name] = self.region(name)
         for name, region in self.conductors.items():
             self.l2n.register(region, name)
             self.l2n.connect(region)
-        for lower in (*TAPS, "diffusion", "gate"):
+        for lower in (*TAPS, "diffusion", "poly"):
             self.l2n.connect(self.conductors[lower], self.conductors["Cont"])
         for lower, upper in zip(STACK, STACK[1:]):
             self.l2n.connect(self.conductors[lower], self.conductors[upper])
+
+        # the MIM shape is the top plate, reached from TopMetal1 through Vmim; Metal5 below it is the bottom plate
+        self.l2n.connect(self.conductors["MIM"], self.conductors["Vmim"])
+        self.l2n.connect(self.conductors["Vmim"], self.conductors["TopMetal1"])
         self.l2n.extract_netlist()
         self.circuit = self.l2n.netlist().circuit_by_name(self.top.name)
 
         # net names from top-cell labels only
         labels = {}
         self.labelled = set()
-        for metal in METALS:
+        for metal in LABELLED:
             for text in self.texts(metal + ".text", top_only=True).each():
                 point = db.Point(text.x, text.y)
                 net = self.l2n.probe_net(self.conductors[metal], point)
@@ -300,14 +311,8 @@ def mos_sites(drawing, report):
             report.fail(f"gate over active at {drawing.where(site)} is no box, so it is no unit finger")
             continue
 
-        # the diffusion one database unit beyond the middle of each edge
-        site.nets["gate"] = drawing.net_at("gate", box.center())
-        middle = {"west": db.Point(box.left, box.center().y), "east": db.Point(box.right, box.center().y),
-                  "south": db.Point(box.center().x, box.bottom), "north": db.Point(box.center().x, box.top)}
-        for side, (dx, dy) in SIDES.items():
-            cluster = drawing.net_at("diffusion", middle[side] + db.Vector(dx, dy))
-            if cluster is not None:
-                site.nets[side] = cluster
+        site.nets["gate"] = drawing.net_at("poly", box.center())
+        site.nets.update(beyond_edges(drawing, "diffusion", box))
         sides = sorted(side for side in SIDES if side in site.nets)
         if sides not in (["east", "west"], ["north", "south"]):
             found = " and ".join(sides) if sides else "no"
@@ -324,25 +329,112 @@ def mos_sites(drawing, report):
             continue
         site.placed = True
 
-    # a finger of another width or length than most is no unit
+    keep_usual_size(drawing, report, sites, "finger", "gate fingers", width_and_length(drawing))
+    return sites
+
+
+def beyond_edges(drawing, layer, box):
+    """{side: net} of the conductor one database unit beyond the middle of each edge of box."""
+    middle = {"west": db.Point(box.left, box.center().y), "east": db.Point(box.right, box.center().y),
+              "south": db.Point(box.center().x, box.bottom), "north": db.Point(box.center().x, box.top)}
+    found = {}
+    for side, (dx, dy) in SIDES.items():
+        cluster = drawing.net_at(layer, middle[side] + db.Vector(dx, dy))
+        if cluster is not None:
+            found[side] = cluster
+    return found
+
+
+def width_and_length(drawing):
+    def describe(size, usual):
+        return (f"{drawing.um(size[0])} um wide and {drawing.um(size[1])} um long",
+                f"{drawing.um(usual[0])} by {drawing.um(usual[1])} um")
+    return describe
+
+
+def keep_usual_size(drawing, report, sites, noun, nouns, describe):
+    """A site of another size than most is no unit; with no size in the majority the whole cell fails."""
     placed = [site for site in sites if site.placed]
     ranked = Counter(site.size for site in placed).most_common()
     if len(ranked) > 1 and ranked[0][1] == ranked[1][1]:
-        report.fail(f"the gate fingers come in {len(ranked)} sizes and no size holds a majority")
-    elif ranked:
-        usual = ranked[0][0]
-        for site in placed:
-            if site.size != usual:
-                site.placed = False
-                report.fail(f"finger at {drawing.where(site)} is {drawing.um(site.size[0])} um wide and "
-                            f"{drawing.um(site.size[1])} um long, not {drawing.um(usual[0])} by "
-                            f"{drawing.um(usual[1])} um as the others, so it is no unit")
+        report.fail(f"the {nouns} come in {len(ranked)} sizes and no size holds a majority")
+        return
+    if not ranked:
+        return
+    usual = ranked[0][0]
+    for site in placed:
+        if site.size != usual:
+            site.placed = False
+            found, wanted = describe(site.size, usual)
+            report.fail(f"{noun} at {drawing.where(site)} is {found}, not {wanted} as the others, so it is no unit")
+
+
+def resistor_sites(drawing, report):
+    """One site per rppd body (GatPoly under PolyRes), its two poly heads traced to their nets."""
+    bodies = (drawing.region("GatPoly") & drawing.region("PolyRes")).merged()
+    marks = {name: drawing.region(name) for name in RPPD_MARKS}
+    sites = []
+    for body in bodies.each():
+        box = body.bbox()
+        site = Site("resistor", box)
+        sites.append(site)
+        if not body.is_box():
+            report.fail(f"rppd body at {drawing.where(site)} is no box, so it is no unit segment")
+            continue
+
+        site.nets = beyond_edges(drawing, "poly", box)
+        sides = sorted(site.nets)
+        if sides not in (["east", "west"], ["north", "south"]):
+            found = " and ".join(sides) if sides else "no"
+            report.fail(f"rppd body at {drawing.where(site)} has a poly head on {found} side"
+                        f"{'s' if len(sides) != 1 else ''}, not on two opposite sides")
+            continue
+        site.axis = "x" if "east" in sides else "y"
+        along, across = (box.width(), box.height()) if site.axis == "x" else (box.height(), box.width())
+        site.size = (across, along)
+
+        lies = {name: cover(db.Region(body), mark) for name, mark in marks.items()}
+        off = [("partly under " if state == "partly" else "outside ") + name
+               for name, state in lies.items() if state != "in"]
+        if off:
+            report.fail(f"rppd body at {drawing.where(site)} lies {' and '.join(off)}, so it is no rppd segment")
+            continue
+        site.placed = True
+
+    keep_usual_size(drawing, report, sites, "segment", "rppd segments", width_and_length(drawing))
+    return sites
+
+
+def capacitor_sites(drawing, report):
+    """One site per MIM plate: the plate itself is the top, the Metal5 under it the bottom."""
+    plates = drawing.region("MIM").merged()
+    bottom = drawing.region("Metal5")
+    sites = []
+    for plate in plates.each():
+        box = plate.bbox()
+        site = Site("capacitor", box)
+        sites.append(site)
+        if not plate.is_box():
+            report.fail(f"MIM plate at {drawing.where(site)} is no box, so it is no unit")
+            continue
+        if not (db.Region(plate) - bottom).is_empty():
+            report.fail(f"MIM plate at {drawing.where(site)} is not over Metal5 everywhere, so its bottom plate "
+                        f"is not whole")
+            continue
+        site.nets["top"] = drawing.net_at("MIM", box.center())
+        site.nets["bottom"] = drawing.net_at("Metal5", box.center())
+        site.size = tuple(sorted((box.width(), box.height())))
+        site.placed = True
+
+    def describe(size, usual):
+        return tuple(f"{drawing.um(sides[0])} x {drawing.um(sides[1])} um" for sides in (size, usual))
+    keep_usual_size(drawing, report, sites, "MIM plate", "MIM plates", describe)
     return sites
 
 
 @dataclass
 class Kind:
-    marker: str
+    marker: tuple
     layers: list
     terminals: tuple
     group_by: str
@@ -350,10 +442,14 @@ class Kind:
 
 
 KINDS = {
-    "hbt": Kind("EmWind", ["EmWind", "TRANS", "Metal1", "Metal1.pin", "TEXT"],
+    "hbt": Kind(("EmWind",), ["EmWind", "TRANS", "Metal1", "Metal1.pin", "TEXT"],
                 ("collector", "base", "emitter"), "collector", hbt_sites),
-    "mos": Kind("GatPoly", ["Activ", "GatPoly", "Cont", "Metal1"],
+    "mos": Kind(("GatPoly", "Activ"), ["Activ", "GatPoly", "Cont", "Metal1"],
                 ("drain", "gate", "source"), "drain", mos_sites),
+    "resistor": Kind(("GatPoly", "PolyRes"), ["GatPoly", "PolyRes", "Cont", "Metal1", *RPPD_MARKS],
+                     ("ends",), "ends", resistor_sites),
+    "capacitor": Kind(("MIM",), ["MIM", "Metal5", "Vmim", "TopMetal1"],
+                      ("top", "bottom"), "bottom", capacitor_sites),
 }
 
 
@@ -386,15 +482,29 @@ def table_errors(table):
         if device.get("dummies") and not device.get("dummy_net", table.get("dummy_net")):
             errors.append(f"table entry {name} owns dummies but no dummy net is named")
         net = device.get(kind.group_by)
+        if device.get("kind") == "resistor" and "ends" in device:
+            if not two_nets(net):
+                errors.append(f"table entry {name} has ends {net}, not two different nets")
+                continue
+            net = frozenset(net)
         if net in groups:
-            errors.append(f"table entries {groups[net]} and {name} share {kind.group_by} net {net}")
+            shared = (f"the ends {' and '.join(sorted(net))}" if isinstance(net, frozenset)
+                      else f"{kind.group_by} net {net}")
+            errors.append(f"table entries {groups[net]} and {name} share {shared}")
         groups[net] = name
-    if any(device.get("kind") == "mos" for device in table.get("devices", {}).values()):
-        count = table.get("end_dummies")
+
+    # dummies placed by their position: at the row ends of MOS and rppd rows, on the outer ring of MIM plates
+    kinds = {device.get("kind") for device in table.get("devices", {}).values()}
+    for key, nouns in (("end_dummies", {"mos": "MOS devices", "resistor": "resistors"}),
+                       ("ring_dummies", {"capacitor": "capacitors"})):
+        listed = [noun for kind, noun in nouns.items() if kind in kinds]
+        if not listed:
+            continue
+        count = table.get(key)
         if not isinstance(count, int) or isinstance(count, bool) or count < 0:
-            errors.append("table lists MOS devices but no end_dummies count of zero or more")
+            errors.append(f"table lists {' and '.join(listed)} but no {key} count of zero or more")
         elif count and not table.get("dummy_net"):
-            errors.append("table asks for end dummies but names no dummy net")
+            errors.append(f"table asks for {key.replace('_', ' ')} but names no dummy net")
     rings = table.get("rings", {})
     if not isinstance(rings, Mapping):
         errors.append("table rings must map each ring net to its tap (ptap or ntap)")
@@ -405,17 +515,27 @@ def table_errors(table):
     return errors
 
 
+def two_nets(ends):
+    return (isinstance(ends, list) and len(ends) == 2 and all(isinstance(end, str) for end in ends)
+            and ends[0] != ends[1])
+
+
 def port_names(table):
     """Every net that the table names, with the role it has there."""
     names = {}
     for name, device in table.get("devices", {}).items():
         for terminal in KINDS[device["kind"]].terminals:
-            names.setdefault(device[terminal], f"{name} {terminal}")
+            if terminal == "ends":
+                for net in device[terminal]:
+                    names.setdefault(net, f"{name} end")
+            else:
+                names.setdefault(device[terminal], f"{name} {terminal}")
         dummy_net = device.get("dummy_net", table.get("dummy_net"))
         if device.get("dummies") and dummy_net:
             names.setdefault(dummy_net, f"{name} dummies")
-    if table.get("end_dummies") and table.get("dummy_net"):
-        names.setdefault(table["dummy_net"], "end dummies")
+    for key in ("end_dummies", "ring_dummies"):
+        if table.get(key) and table.get("dummy_net"):
+            names.setdefault(table["dummy_net"], key.replace("_", " "))
     for net in table.get("rings", {}):
         names.setdefault(net, f"ring {net}")
     return names
@@ -516,9 +636,10 @@ def read_terminals(drawing, site, entry):
 
     A MOS finger may have its drain on either side; the reading whose source also fits is taken.
     """
-    if site.kind == "hbt":
-        names = {terminal: drawing.name_of(site.nets[terminal]) for terminal in KINDS["hbt"].terminals}
-        return (names, "") if names["collector"] == entry["collector"] else None
+    if site.kind != "mos":
+        kind = KINDS[site.kind]
+        names = {terminal: drawing.name_of(site.nets[terminal]) for terminal in kind.terminals}
+        return (names, "") if names[kind.group_by] == entry[kind.group_by] else None
     sides = side_names(site.axis)
     readings = []
     for drain, source in (sides, sides[::-1]):
@@ -543,6 +664,88 @@ def unowned(drawing, site):
             f"which no device of the table uses")
 
 
+def far_end(site, cluster):
+    """The net of a segment's other head."""
+    return next(net for net in site.nets.values() if net != cluster)
+
+
+def follow(site, cluster, touching, inner):
+    """(segments, net where they stop) from site onwards, leaving it away from cluster; the net is None on a loop."""
+    path = [site]
+    cluster = far_end(site, cluster)
+    while cluster in inner:
+        following = next(other for other in touching[cluster] if other is not path[-1])
+        if following is site:
+            return path, None
+        path.append(following)
+        cluster = far_end(following, cluster)
+    return path, cluster
+
+
+def resistor_chains(drawing, table, sites):
+    """(segments, end nets) of every series chain of rppd segments that are no dummies.
+
+    Segments are joined through a net that touches exactly two of their heads, no other terminal of any
+    site, and no net that the table names.
+    """
+    segments = [site for site in sites if site.kind == "resistor" and site.placed and not site.is_dummy()]
+    terminals = Counter(cluster for site in sites for cluster in site.nets.values())
+    touching = {}
+    for site in segments:
+        for cluster in site.nets.values():
+            touching.setdefault(cluster, []).append(site)
+    ports = port_names(table)
+    inner = {cluster for cluster, found in touching.items()
+             if len(found) == 2 and terminals[cluster] == 2 and drawing.name_of(cluster) not in ports}
+
+    chains = []
+    seen = set()
+    for site in segments:
+        for start in site.nets.values():
+            if start in inner or id(site) in seen:
+                continue
+            path, end = follow(site, start, touching, inner)
+            seen.update(id(member) for member in path)
+            chains.append((path, (start, end)))
+
+    # what is left closes on itself through inner nets alone
+    for site in segments:
+        if id(site) not in seen:
+            path, _ = follow(site, next(iter(site.nets.values())), touching, inner)
+            seen.update(id(member) for member in path)
+            chains.append((path, None))
+    return chains
+
+
+def assign_chains(drawing, report, table, sites, active):
+    """Gives each series chain of rppd segments to the resistor of the table whose ends it joins."""
+    entries = {name: entry for name, entry in table.get("devices", {}).items() if entry["kind"] == "resistor"}
+    drawn = {}
+    for path, ends in resistor_chains(drawing, table, sites):
+        chain = f"rppd chain of {counted(len(path), 'segment')} at {drawing.where(path[0])}"
+        if ends is None:
+            report.fail(f"{chain} closes on itself, so it has no ends")
+            continue
+        names = [drawing.name_of(cluster) for cluster in ends]
+        shown = [name or "an unlabelled net" for name in sorted(names, key=lambda name: name is None)]
+        if ends[0] == ends[1]:
+            report.fail(f"{chain} starts and ends on {shown[0]}, so it is shorted")
+            continue
+        owner = next((name for name, entry in entries.items() if set(entry["ends"]) == set(names)), None)
+        if owner is None:
+            report.fail(f"{chain} joins {shown[0]} and {shown[1]}, which no resistor of the table joins")
+            continue
+        drawn[owner] = drawn.get(owner, 0) + 1
+        for site in path:
+            site.device = f"{owner} unit"
+        active[owner] += path
+
+    for name, count in drawn.items():
+        if count > 1:
+            ends = " and ".join(entries[name]["ends"])
+            report.fail(f"{name} is drawn as {count} chains between {ends}, where a resistor is one series chain")
+
+
 def assign_sites(drawing, report, table, sites):
     """{device: (active sites, own dummy sites)}, with every count compared against the table."""
     entries = table.get("devices", {})
@@ -553,6 +756,10 @@ def assign_sites(drawing, report, table, sites):
             continue
         if site.is_dummy():
             dummies.setdefault(drawing.name_of(next(iter(site.nets.values()))), []).append(site)
+            continue
+
+        # rppd segments are given out a series chain at a time
+        if site.kind == "resistor":
             continue
         kind = KINDS[site.kind]
         checked = kind.terminals + (("model",) if site.kind == "mos" else ())
@@ -582,6 +789,7 @@ def assign_sites(drawing, report, table, sites):
         site.device = f"{owner} unit"
         site.drain_side = side
         active[owner].append(site)
+    assign_chains(drawing, report, table, sites, active)
 
     owners = {}
     for name, entry in entries.items():
@@ -608,21 +816,31 @@ def assign_sites(drawing, report, table, sites):
     return {name: (active[name], owned[name]) for name in entries}
 
 
-def check_rows(drawing, report, table, sites):
-    """Counts the dummies at both ends of every row of fingers and sets them apart as end dummies.
+# sites that stand in rows: MOS fingers follow each other along their current, rppd segments across it
+ROW_KINDS = {"mos": "finger", "resistor": "segment"}
+ACROSS = {"x": "y", "y": "x"}
 
-    A row is the fingers whose gates share both edges across their current and follow each other along it.
+
+def check_rows(drawing, report, table, sites):
+    for kind, noun in ROW_KINDS.items():
+        members = [site for site in sites if site.kind == kind and site.axis]
+        if members:
+            check_row_ends(drawing, report, table, members, noun)
+
+
+def check_row_ends(drawing, report, table, members, noun):
+    """Counts the dummies at both ends of every row and sets them apart as end dummies.
+
+    A row is the sites whose gates or bodies share both edges across the direction in which they follow each other.
     """
-    fingers = [site for site in sites if site.kind == "mos" and site.axis]
-    if not fingers:
-        return
     expected = table.get("end_dummies", 0)
     dummy_net = table.get("dummy_net")
     rows = {}
-    for site in fingers:
+    for site in members:
+        axis = site.axis if site.kind == "mos" else ACROSS[site.axis]
         box = site.box
-        edges = (box.bottom, box.top) if site.axis == "x" else (box.left, box.right)
-        rows.setdefault((site.axis, *edges), []).append(site)
+        edges = (box.bottom, box.top) if axis == "x" else (box.left, box.right)
+        rows.setdefault((axis, *edges), []).append(site)
 
     bad = 0
     for (axis, low, high), row in sorted(rows.items()):
@@ -630,7 +848,7 @@ def check_rows(drawing, report, table, sites):
         name = f"row at {'y' if axis == 'x' else 'x'} = {drawing.um(low)} to {drawing.um(high)} um"
         if all(site.is_dummy() for site in row):
             bad += 1
-            report.fail(f"{name} holds {counted(len(row), 'dummy finger')} and no active finger")
+            report.fail(f"{name} holds {counted(len(row), 'dummy ' + noun)} and no active {noun}")
             for site in row:
                 site.device = "row dummy"
             continue
@@ -638,7 +856,7 @@ def check_rows(drawing, report, table, sites):
             run = list(takewhile(Site.is_dummy, ordered))
             for site in run:
                 site.device = "end dummy"
-                net = drawing.name_of(site.nets["gate"])
+                net = drawing.name_of(next(iter(site.nets.values())))
                 if net != dummy_net:
                     bad += 1
                     report.fail(f"end dummy at {drawing.where(site)} is on {net or 'an unlabelled net'}, "
@@ -648,7 +866,7 @@ def check_rows(drawing, report, table, sites):
                 report.fail(f"{name}: {counted(len(run), 'end dummy', 'end dummies')} at the {end} end, "
                             f"table states {expected}")
     if not bad:
-        report.note(f"{counted(len(rows), 'row')} of fingers, {counted(expected, 'end dummy', 'end dummies')} "
+        report.note(f"{counted(len(rows), 'row')} of {noun}s, {counted(expected, 'end dummy', 'end dummies')} "
                     f"at each end")
 
 
@@ -691,6 +909,66 @@ def check_mos_orientation(drawing, report, sites, devices):
             if count[first] != count[second]:
                 report.fail(f"{name} has {counted(count[first], 'finger')} with the drain to the {first} and "
                             f"{count[second]} to the {second}, where a matched device needs as many each way")
+
+
+def check_resistor_orientation(drawing, report, sites):
+    """Every rppd segment carries its current the same way."""
+    placed = [site for site in sites if site.kind == "resistor" and site.placed]
+    if not placed:
+        return
+    ranked = Counter(site.axis for site in placed).most_common()
+    if len(ranked) > 1 and ranked[0][1] == ranked[1][1]:
+        report.fail("the rppd segments run two ways and no way holds a majority")
+        return
+    usual = ranked[0][0]
+    for site in placed:
+        if site.axis != usual:
+            who = site.device or "segment"
+            report.fail(f"{who} at {drawing.where(site)} is turned against the others: its current runs along "
+                        f"{site.axis}, where the others carry it along {usual}")
+
+
+def check_ring_dummies(drawing, report, table, sites):
+    """Every MIM plate on the outer ring of the array is a dummy on the dummy net, as many as the table states.
+
+    A plate is on the ring when it reaches past the inner edge of the outermost plates on any side, so a
+    plate moved by a few grid steps keeps its place.
+    """
+    plates = [site for site in sites if site.kind == "capacitor"]
+    if not plates:
+        return
+    expected = table.get("ring_dummies", 0)
+    dummy_net = table.get("dummy_net")
+    west = min(site.box.right for site in plates)
+    east = max(site.box.left for site in plates)
+    south = min(site.box.top for site in plates)
+    north = max(site.box.bottom for site in plates)
+
+    bad = 0
+    count = 0
+    for site in plates:
+        box = site.box
+        if box.left >= west and box.right <= east and box.bottom >= south and box.top <= north:
+            continue
+        if site.is_dummy():
+            count += 1
+            site.device = "ring dummy"
+            net = drawing.name_of(site.nets["top"])
+            if net != dummy_net:
+                bad += 1
+                report.fail(f"ring dummy at {drawing.where(site)} is on {net or 'an unlabelled net'}, "
+                            f"table states {dummy_net}")
+        elif site.placed:
+            bad += 1
+            top, bottom = (drawing.name_of(site.nets[plate]) or "an unlabelled net" for plate in ("top", "bottom"))
+            report.fail(f"MIM plate at {drawing.where(site)} on the outer ring of the array is no dummy: "
+                        f"top on {top}, bottom on {bottom}")
+    if count != expected:
+        bad += 1
+        report.fail(f"{counted(count, 'ring dummy', 'ring dummies')} on the outer ring of the array, "
+                    f"table states {expected}")
+    if not bad:
+        report.note(f"{counted(count, 'ring dummy', 'ring dummies')} on the outer ring of the array")
 
 
 def check_orientation(drawing, report, sites):
@@ -803,7 +1081,10 @@ def check_file(path, table=None):
     sites = []
     models = {entry["model"] for entry in table.get("devices", {}).values() if entry["kind"] == "mos"}
     for name, kind in KINDS.items():
-        if name not in wanted and drawing.region(kind.marker).is_empty():
+        marked = drawing.region(kind.marker[0])
+        for layer in kind.marker[1:]:
+            marked &= drawing.region(layer)
+        if name not in wanted and marked.is_empty():
             continue
         layers = list(kind.layers)
         if name == "mos":
@@ -812,10 +1093,12 @@ def check_file(path, table=None):
             sites += kind.find(drawing, report)
 
     check_rows(drawing, report, table, sites)
+    check_ring_dummies(drawing, report, table, sites)
     devices = assign_sites(drawing, report, table, sites)
     check_dummy_models(drawing, report, table, sites)
     check_orientation(drawing, report, sites)
     check_mos_orientation(drawing, report, sites, devices)
+    check_resistor_orientation(drawing, report, sites)
     check_centroids(drawing, report, sites, devices)
 
     # a ring that lacks a layer is a broken ring, not an unreadable file
