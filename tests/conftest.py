@@ -7,7 +7,7 @@ import pytest
 
 from orach_tiles.devices import mos, npn
 from orach_tiles.devices.taps import ptap_ring, ptap_strip
-from orach_tiles.draw import ensure_layers, rect
+from orach_tiles.draw import contacts_along, ensure_layers, label, rect, via
 from orach_tiles.tech import DBU, RULES, box, layer, units
 
 try:
@@ -271,6 +271,194 @@ def build_mos_case(name, folder):
     return finish(case, top, folder, name)
 
 
+# rppd rows: heads reach Rppd.c to the contact row, then the contact and its poly enclosure
+HEAD = RULES["Rppd.c"] + RULES["Cnt.a"] + RULES["Cnt.d"]
+HEAD_METAL = RULES["V1.a"] + 2 * RULES["V1.c1"]
+SEGMENT_SPACE = 1.0
+TIE_WIDTH = 0.2
+
+# stubs of heads met from below and from above sit on either side of a segment's centre
+STUB_OFFSET = 0.5
+STUB_HALF = 0.15
+TRACK_HALF = 0.15
+TRACK_PITCH = 0.6
+TRACK_CLEAR = 0.3
+CHANNEL_LEAST = 1.0
+
+
+def head_level(bottom, length, end):
+    """Centre height of the contact row of a segment's low or high head."""
+    if end == "low":
+        return bottom - RULES["Rppd.c"] - RULES["Cnt.a"] / 2
+    return bottom + length + RULES["Rppd.c"] + RULES["Cnt.a"] / 2
+
+
+def rppd_segment(cell, x, bottom, width, length):
+    """Poly bar, PolyRes over its body, and a contacted Metal1 head at each end."""
+    top = bottom + length
+    rect(cell, "GatPoly", x, bottom - HEAD, x + width, top + HEAD)
+    rect(cell, "PolyRes", x, bottom, x + width, top)
+    for end in ("low", "high"):
+        level = head_level(bottom, length, end)
+        contacts_along(cell, x, level - RULES["Cnt.a"] / 2, x + width, level + RULES["Cnt.a"] / 2, RULES["Cnt.d"])
+        rect(cell, "Metal1", x, level - HEAD_METAL / 2, x + width, level + HEAD_METAL / 2)
+
+
+def build_rppd_case(name, folder):
+    """Draws the rppd rows of tests/cases/NAME.toml, then applies its edits.
+
+    Each segment is written "LOW HIGH", the nets of its lower and upper head. The heads of one net in one
+    channel are joined on a Metal3 track, nets in capitals are labelled on their tracks, and a segment with
+    both heads on one net is tied along its side on Metal1. A net in lower case must stay in one channel.
+    """
+    case = load_case(name)
+    drawn = case["rppd"]
+    width, length, rows = drawn["width"], drawn["length"], drawn["rows"]
+    pitch = width + SEGMENT_SPACE
+    moves = {tuple(move["site"]): move.get("dx", 0.0) for move in case.get("move", [])}
+    layout = db.Layout()
+    layout.dbu = DBU
+    ensure_layers(layout)
+    top = layout.create_cell(name)
+
+    # heads by channel: channel r lies below row r
+    channels = {}
+    segments = []
+    for row, line in enumerate(rows):
+        for column, nets in enumerate(line):
+            low, high = nets.split()
+            x = column * pitch + moves.get((column, row), 0.0)
+            segments.append((row, x, low, high))
+            channels.setdefault(row, {}).setdefault(low, []).append((x + width / 2 + STUB_OFFSET, row, "low"))
+            channels.setdefault(row + 1, {}).setdefault(high, []).append((x + width / 2 - STUB_OFFSET, row, "high"))
+    for net in {net for heads in channels.values() for net in heads if net.islower()}:
+        found = [channel for channel, heads in channels.items() if net in heads]
+        assert len(found) == 1, f"net {net} has heads in channels {found}"
+
+    # rows stacked on their channels
+    heights = [max(CHANNEL_LEAST, 2 * TRACK_CLEAR + len(channels.get(channel, {})) * TRACK_PITCH)
+               for channel in range(len(rows) + 1)]
+    floors, bottoms = [0.0], []
+    for row in range(len(rows)):
+        bottoms.append(floors[-1] + heights[row] + HEAD)
+        floors.append(bottoms[-1] + length + HEAD)
+
+    for row, x, low, high in segments:
+        rppd_segment(top, x, bottoms[row], width, length)
+        if low == high:
+            rect(top, "Metal1", x, head_level(bottoms[row], length, "low") - HEAD_METAL / 2,
+                 x + TIE_WIDTH, head_level(bottoms[row], length, "high") + HEAD_METAL / 2)
+    for row, bottom in enumerate(bottoms):
+        xs = [x for found, x, _, _ in segments if found == row]
+        west, east = min(xs), max(xs) + width
+        rect(top, "SalBlock", west - RULES["Sal.c"], bottom, east + RULES["Sal.c"], bottom + length)
+        rect(top, "pSD", west - RULES["Rppd.b"], bottom - HEAD - RULES["Rppd.b"],
+             east + RULES["Rppd.b"], bottom + length + HEAD + RULES["Rppd.b"])
+
+    # stubs up or down to one track a net in each channel
+    for channel, heads in channels.items():
+        for track, (net, found) in enumerate(heads.items()):
+            y = floors[channel] + TRACK_CLEAR + TRACK_HALF + track * TRACK_PITCH
+            for x, row, end in found:
+                level = head_level(bottoms[row], length, end)
+                via(top, "Metal1", "Metal2", x, level)
+                rect(top, "Metal2", x - STUB_HALF, level, x + STUB_HALF, y)
+                via(top, "Metal2", "Metal3", x, y)
+            west = min(x for x, _, _ in found) - STUB_HALF
+            east = max(x for x, _, _ in found) + STUB_HALF
+            rect(top, "Metal3", west, y - TRACK_HALF, east, y + TRACK_HALF)
+            if not net.islower():
+                label(top, "Metal3", net, west, y - TRACK_HALF, east, y + TRACK_HALF)
+
+    if case.get("ring", "closed") != "none":
+        draw_ring(top, top.bbox(), gap=case.get("ring") == "gap")
+    return finish(case, top, folder, name)
+
+
+# MIM arrays: Metal5 plates apart by their MIM.c margins and this space, dummies tied on a tab to the east
+PLATE_SPACE = 2.8
+TAB = 1.0
+TAB_HEIGHT = 2.0
+STRAP = 2.0
+VMIM = 0.42
+VMIM_PITCH = 1.5
+
+
+def plate_text(cell, metal, name, x, y):
+    cell.shapes(layer(cell.layout(), metal + ".text")).insert(db.Text(name, db.Trans(units(x), units(y))))
+
+
+def build_cmim_case(name, folder):
+    """Draws the MIM array of tests/cases/NAME.toml, then applies its edits.
+
+    The pattern is read like the npn one: D a dummy, a letter a unit of the device whose top and bottom nets
+    the [cmim] devices give. Neighbours that share a top or a bottom net are strapped on TopMetal1 or Metal5.
+    Nets in capitals are labelled at every plate, tops on the case's top_metal.
+    """
+    case = load_case(name)
+    drawn = case["cmim"]
+    side = drawn["side"]
+    pitch = side + 2 * RULES["MIM.c"] + PLATE_SPACE
+    devices = {letter: tuple(nets) for letter, nets in drawn["devices"].items()} | {"D": ("VSS", "VSS")}
+    top_metal = drawn.get("top_metal", "TopMetal1")
+    moves = {tuple(move["site"]): move.get("dx", 0.0) for move in case.get("move", [])}
+    layout = db.Layout()
+    layout.dbu = DBU
+    ensure_layers(layout)
+    top = layout.create_cell(name)
+
+    half = side / 2
+    margin = half + RULES["MIM.c"]
+    sites = {}
+    for row, line in enumerate(drawn["pattern"]):
+        for column, letter in enumerate(line):
+            if letter == ".":
+                continue
+            x, y = column * pitch + moves.get((column, row), 0.0), row * pitch
+            upper, lower = devices[letter]
+            sites[column, row] = (x, y, upper, lower)
+            rect(top, "MIM", x - half, y - half, x + half, y + half)
+            rect(top, "Metal5", x - margin, y - margin, x + margin, y + margin)
+            rect(top, "TopMetal1", x - half, y - half, x + half, y + half)
+            for dx in (-VMIM_PITCH, 0.0, VMIM_PITCH):
+                for dy in (-VMIM_PITCH, 0.0, VMIM_PITCH):
+                    rect(top, "Vmim", x + dx - VMIM / 2, y + dy - VMIM / 2, x + dx + VMIM / 2, y + dy + VMIM / 2)
+            if upper == lower:
+                rect(top, "Metal5", x + margin, y - TAB_HEIGHT / 2, x + margin + TAB, y + TAB_HEIGHT / 2)
+                rect(top, "TopMetal1", x + half, y - TAB_HEIGHT / 2, x + margin + TAB, y + TAB_HEIGHT / 2)
+                cut = x + margin + TAB / 2
+                rect(top, "TopVia1", cut - RULES["TV1.a"] / 2, y - RULES["TV1.a"] / 2,
+                     cut + RULES["TV1.a"] / 2, y + RULES["TV1.a"] / 2)
+            if top_metal == "TopMetal2":
+                rect(top, "TopVia2", x - RULES["TV2.a"] / 2, y - RULES["TV2.a"] / 2,
+                     x + RULES["TV2.a"] / 2, y + RULES["TV2.a"] / 2)
+                rect(top, "TopMetal2", x - RULES["TM2.a"] / 2, y - RULES["TM2.a"] / 2,
+                     x + RULES["TM2.a"] / 2, y + RULES["TM2.a"] / 2)
+            if not upper.islower():
+                plate_text(top, top_metal, upper, x, y)
+            if not lower.islower():
+                plate_text(top, "Metal5", lower, x - half - RULES["MIM.c"] / 2, y)
+
+    # straps between neighbours on one net
+    for (column, row), (x, y, upper, lower) in sites.items():
+        for step in ((1, 0), (0, 1)):
+            found = sites.get((column + step[0], row + step[1]))
+            if found is None:
+                continue
+            plates = ((upper, found[2], "TopMetal1", half), (lower, found[3], "Metal5", margin))
+            for net, other, metal, reach in plates:
+                if net != other:
+                    continue
+                if step == (1, 0):
+                    rect(top, metal, x + reach, y - STRAP / 2, found[0] - reach, y + STRAP / 2)
+                else:
+                    rect(top, metal, x - STRAP / 2, y + reach, x + STRAP / 2, found[1] - reach)
+
+    if case.get("ring", "closed") != "none":
+        draw_ring(top, top.bbox(), gap=case.get("ring") == "gap")
+    return finish(case, top, folder, name)
+
+
 @pytest.fixture
 def case(leaf, tmp_path):
     def build(name):
@@ -279,5 +467,9 @@ def case(leaf, tmp_path):
             return build_cell_case(name, tmp_path)
         if "mos" in found:
             return build_mos_case(name, tmp_path)
+        if "rppd" in found:
+            return build_rppd_case(name, tmp_path)
+        if "cmim" in found:
+            return build_cmim_case(name, tmp_path)
         return build_case(name, tmp_path)
     return build

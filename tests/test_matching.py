@@ -1,7 +1,8 @@
+import klayout.db as db
 import pytest
 
 from orach_tiles.build import write_cell
-from orach_tiles.checks.matching import agreed_centre, main
+from orach_tiles.checks.matching import Drawing, Report, agreed_centre, capacitor_sites, main
 
 
 def check(built, capsys):
@@ -385,3 +386,232 @@ def test_missing_mos_file_fails(tmp_path, capsys):
 def test_mos_rows_not_mirrored_fail(case, capsys):
     code, out = check(case("mos_rows_not_mirrored"), capsys)
     assert code == 1, out
+
+
+# rppd cases
+#
+# rppd_string draws segments 2 um wide and 6 um long at a pitch of 3 um, so the centres are x = 1, 4, 7,
+# 10, 13 and 16 and the array x = 8.5. The heads reach 0.2 + 0.16 + 0.07 = 0.43 um beyond each body. The
+# bottom channel holds four tracks (VSS, P, A, B), 2 x 0.3 + 4 x 0.6 = 3.0 um, so the bottom row spans
+# y = 3.43 to 9.43 (centre 6.43). The middle channel holds five (VSS, p1, b1, b3, p3), 3.6 um, so the top
+# row starts at 9.43 + 0.43 + 3.6 + 0.43 = 13.89 (centre 16.89), and the array y = 11.66. R2 and R3 hold
+# two units a row at columns whose mean is 8.5.
+
+
+@pytest.mark.parametrize("name", ["rppd_string", "rppd_two_units"])
+def test_rppd_pattern_passes(case, capsys, name):
+    code, out = check(case(name), capsys)
+    assert "1 end dummy at each end" in out
+    assert code == 0, out
+
+
+def test_two_series_units_are_one_resistor(case, capsys):
+    # R3 runs from A over the unlabelled net b to B; R2 from P over p to A
+    code, out = check(case("rppd_two_units"), capsys)
+    assert "R3 active centroid (8.500, 6.430) um over 2 units, error 0.000 um" in out
+    assert "R2 active centroid (8.500, 6.430) um over 2 units, error 0.000 um" in out
+    assert code == 0, out
+
+
+def test_four_series_units_over_two_rows_are_one_resistor(case, capsys):
+    code, out = check(case("rppd_string"), capsys)
+    assert "array centroid (8.500, 11.660) um over 12 sites" in out
+    assert "R2 active centroid (8.500, 11.660) um over 4 units, error 0.000 um" in out
+    assert "R3 active centroid (8.500, 11.660) um over 4 units, error 0.000 um" in out
+    assert "2 rows of segments, 1 end dummy at each end" in out
+    assert code == 0, out
+
+
+def test_port_between_units_keeps_two_resistors(case, capsys):
+    code, out = check(case("rppd_port_between"), capsys)
+    assert "Ra active centroid (8.500, 6.430) um over 2 units" in out
+    assert "Rb active centroid (8.500, 6.430) um over 2 units" in out
+    assert code == 0, out
+
+
+def test_label_named_by_no_device_is_merged_through(case, capsys):
+    code, out = check(case("rppd_label_between"), capsys)
+    assert "R3 active centroid (8.500, 6.430) um over 4 units" in out
+    assert code == 0, out
+
+
+def test_branching_net_joins_no_units(case, capsys):
+    code, out = check(case("rppd_branch"), capsys)
+    for x, end in (("4.000", "A"), ("7.000", "B"), ("10.000", "C")):
+        assert (f"rppd_branch: FAIL rppd chain of 1 segment at ({x}, 6.430) joins {end} and an unlabelled net, "
+                f"which no resistor of the table joins\n") in out
+    assert "rppd_branch: FAIL R3 unit count 0, table states 2\n" in out
+    assert code == 1
+
+
+def test_rppd_centroid_one_step_off_passes(case, capsys):
+    # R2 at x = 4 to 4.02 and R3 at 7 to 6.98: array (0.02 - 0.02) / 12 = 0, R2 0.02 / 4 = 0.005, R3 -0.005
+    code, out = check(case("rppd_centroid_one_step"), capsys)
+    assert "array centroid (8.500, 11.660) um over 12 sites" in out
+    assert "R2 active centroid (8.505, 11.660) um over 4 units, error 0.005 um" in out
+    assert "R3 active centroid (8.495, 11.660) um over 4 units, error 0.005 um" in out
+    assert code == 0, out
+
+
+def test_rppd_centroid_two_steps_off_fails(case, capsys):
+    code, out = check(case("rppd_centroid_two_steps"), capsys)
+    assert "R2 active centroid (8.510, 11.660) um over 4 units, error 0.010 um" in out
+    assert "FAIL R2 active centroid is off the array centroid by (0.010, 0.000) um" in out
+    assert "FAIL R3 active centroid is off the array centroid by (-0.010, 0.000) um" in out
+    assert code == 1
+
+
+def test_rppd_worst_error_r2(case, capsys):
+    # R2 +0.08 and R3 -0.02: array 0.06 / 12 = 0.005, R2 0.08 / 4 = 0.020, R3 -0.005
+    code, out = check(case("rppd_worst_r2"), capsys)
+    assert "array centroid (8.505, 11.660) um over 12 sites" in out
+    assert "R2 active centroid (8.520, 11.660) um over 4 units, error 0.015 um" in out
+    assert "R3 active centroid (8.495, 11.660) um over 4 units, error 0.010 um" in out
+    assert "worst centroid error 0.015 um (R2)" in out
+    assert code == 1
+
+
+def test_rppd_worst_error_r3(case, capsys):
+    # R2 -0.02 and R3 +0.08: array 0.005, R2 -0.005, R3 0.020
+    code, out = check(case("rppd_worst_r3"), capsys)
+    assert "R2 active centroid (8.495, 11.660) um over 4 units, error 0.010 um" in out
+    assert "R3 active centroid (8.520, 11.660) um over 4 units, error 0.015 um" in out
+    assert "worst centroid error 0.015 um (R3)" in out
+    assert code == 1
+
+
+def test_rppd_missing_end_dummy_fails(case, capsys):
+    code, out = check(case("rppd_end_dummy_missing"), capsys)
+    assert "FAIL row at y = 3.430 to 9.430 um: 0 end dummies at the west end, table states 1" in out
+    assert "R2 active, R3 active agree on (8.500, 11.660) um" in out
+    assert "FAIL the array centroid is off the centroid that every device agrees on" in out
+    assert code == 1
+
+
+RPPD_MUTANTS = {
+    "rppd_outside_salblock": "FAIL rppd body at (4.000, 6.430) lies outside SalBlock, so it is no rppd segment",
+    "rppd_segment_one_step_long": ("is 2.000 um wide and 6.005 um long, not 2.000 by 6.000 um as the others, "
+                                   "so it is no unit"),
+    "rppd_series_via_missing": ("FAIL rppd chain of 1 segment at (10.000, 6.430) joins B and an unlabelled net, "
+                                "which no resistor of the table joins"),
+    "rppd_loop": "FAIL rppd chain of 2 segments at (4.000, 5.230) closes on itself, so it has no ends",
+    "rppd_parallel": "FAIL R3 is drawn as 2 chains between A and B, where a resistor is one series chain",
+}
+
+
+@pytest.mark.parametrize("name", sorted(RPPD_MUTANTS))
+def test_rppd_mutant_fails(case, capsys, name):
+    code, out = check(case(name), capsys)
+    assert RPPD_MUTANTS[name] in out
+    assert code == 1, out
+
+
+# MIM cases
+#
+# cmim_shared_top draws 5 um plates on Metal5 plates 0.6 um wider each way, 2.8 um apart, so the pitch is
+# 9 um and the 4 x 4 array has its centroid at (13.5, 13.5). C1 sits at (18, 9) and (9, 18), C2 at (9, 9)
+# and (18, 18), and the twelve other sites are the dummy ring.
+
+
+def test_shared_top_plate_keeps_two_capacitors(case, capsys):
+    built = case("cmim_shared_top")
+    path, _ = built
+    layout = db.Layout()
+    layout.read(str(path))
+    drawing = Drawing(layout, layout.top_cells()[0])
+    report = Report("cmim_shared_top")
+    drawing.trace(report)
+    plates = [site for site in capacitor_sites(drawing, report) if not site.is_dummy()]
+    assert len(plates) == 4 and len({site.nets["top"] for site in plates}) == 1
+
+    code, out = check(built, capsys)
+    assert "C1 active centroid (13.500, 13.500) um over 2 units, error 0.000 um" in out
+    assert "C2 active centroid (13.500, 13.500) um over 2 units, error 0.000 um" in out
+    assert "12 ring dummies on the outer ring of the array" in out
+    assert code == 0, out
+
+
+def test_cmim_centroid_one_step_off_passes(case, capsys):
+    # C1 at x = 18 to 18.01 and C2 at 9 to 8.99: array unmoved, C1 0.01 / 2 = 0.005, C2 -0.005
+    code, out = check(case("cmim_centroid_one_step"), capsys)
+    assert "array centroid (13.500, 13.500) um over 16 sites" in out
+    assert "C1 active centroid (13.505, 13.500) um over 2 units, error 0.005 um" in out
+    assert "C2 active centroid (13.495, 13.500) um over 2 units, error 0.005 um" in out
+    assert code == 0, out
+
+
+def test_cmim_centroid_two_steps_off_fails(case, capsys):
+    code, out = check(case("cmim_centroid_two_steps"), capsys)
+    assert "FAIL C1 active centroid is off the array centroid by (0.010, 0.000) um" in out
+    assert "FAIL C2 active centroid is off the array centroid by (-0.010, 0.000) um" in out
+    assert code == 1
+
+
+def test_cmim_worst_error_c1(case, capsys):
+    # C1 +0.16 and C2 -0.08: array 0.08 / 16 = 0.005, C1 0.08, C2 -0.04
+    code, out = check(case("cmim_worst_c1"), capsys)
+    assert "array centroid (13.505, 13.500) um over 16 sites" in out
+    assert "C1 active centroid (13.580, 13.500) um over 2 units, error 0.075 um" in out
+    assert "C2 active centroid (13.460, 13.500) um over 2 units, error 0.045 um" in out
+    assert "worst centroid error 0.075 um (C1)" in out
+    assert code == 1
+
+
+def test_cmim_worst_error_c2(case, capsys):
+    # C1 -0.08 and C2 +0.16: array 0.005, C1 -0.04, C2 0.08
+    code, out = check(case("cmim_worst_c2"), capsys)
+    assert "C1 active centroid (13.460, 13.500) um over 2 units, error 0.045 um" in out
+    assert "C2 active centroid (13.580, 13.500) um over 2 units, error 0.075 um" in out
+    assert "worst centroid error 0.075 um (C2)" in out
+    assert code == 1
+
+
+def test_cmim_ring_dummy_missing_fails(case, capsys):
+    code, out = check(case("cmim_ring_dummy_missing"), capsys)
+    assert "FAIL 11 ring dummies on the outer ring of the array, table states 12" in out
+    assert "C1 active, C2 active agree on (13.500, 13.500) um" in out
+    assert code == 1
+
+
+CMIM_MUTANTS = {
+    "cmim_top_without_vmim": "FAIL C1 unit at (18.000, 9.000): top on an unlabelled net, table states S",
+    "cmim_unit_on_ring": ("FAIL MIM plate at (0.000, 0.000) on the outer ring of the array is no dummy: "
+                          "top on S, bottom on B1"),
+    "cmim_plate_one_step_wide": "is 5.000 x 5.005 um, not 5.000 x 5.000 um as the others, so it is no unit",
+}
+
+
+@pytest.mark.parametrize("name", sorted(CMIM_MUTANTS))
+def test_cmim_mutant_fails(case, capsys, name):
+    code, out = check(case(name), capsys)
+    assert CMIM_MUTANTS[name] in out
+    assert code == 1, out
+
+
+@pytest.mark.parametrize("name, finding", [
+    ("rppd_no_polyres", "FAIL no shapes on PolyRes 128/0, needed for resistor sites"),
+    ("rppd_table_three_ends", "FAIL table entry R3 has ends ['A', 'B', 'P'], not two different nets"),
+    ("rppd_table_without_end_dummies", "FAIL table lists resistors but no end_dummies count of zero or more"),
+    ("cmim_no_vmim_layer", "FAIL no shapes on Vmim 129/0, needed for capacitor sites"),
+    ("cmim_table_without_ring_dummies", "FAIL table lists capacitors but no ring_dummies count of zero or more"),
+])
+def test_passive_input_cannot_be_judged(case, capsys, name, finding):
+    code, out = check(case(name), capsys)
+    assert finding in out
+    assert code == 2
+
+
+@pytest.mark.parametrize("name", ["rppd_string", "cmim_shared_top"])
+def test_garbled_passive_file_fails(case, tmp_path, capsys, name):
+    path, table = case(name)
+    garbled = tmp_path / f"garbled_{name}.gds"
+    garbled.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+    assert main([str(garbled)], table=table) == 2
+    assert f"MATCHING FAIL garbled_{name}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["rppd_string", "cmim_shared_top"])
+def test_missing_passive_file_fails(case, tmp_path, capsys, name):
+    _, table = case(name)
+    assert main([str(tmp_path / "absent.gds")], table=table) == 2
+    assert "MATCHING FAIL absent" in capsys.readouterr().out

@@ -401,7 +401,7 @@ def resistor_sites(drawing, report):
             continue
         site.placed = True
 
-    keep_usual_size(drawing, report, sites, "segment", "rppd segments", width_and_length(drawing))
+    keep_usual_size(drawing, report, sites, "rppd segment", "rppd segments", width_and_length(drawing))
     return sites
 
 

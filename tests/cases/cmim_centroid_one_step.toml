@@ -1,0 +1,3 @@
+# the C1 unit at column 2, row 1 moved 0.01 um east and the C2 unit at column 1, row 1 0.01 um west
+base = "cmim_shared_top"
+move = [{site = [2, 1], dx = 0.01}, {site = [1, 1], dx = -0.01}]

@@ -1,0 +1,2 @@
+base = "cmim_shared_top"
+drop = ["Vmim"]

@@ -1,0 +1,2 @@
+base = "rppd_string"
+drop = ["PolyRes"]

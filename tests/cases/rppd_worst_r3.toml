@@ -1,0 +1,3 @@
+# the bottom R2 unit at column 1 moved 0.02 um west and the bottom R3 unit at column 2 0.08 um east
+base = "rppd_string"
+move = [{site = [1, 0], dx = -0.02}, {site = [2, 0], dx = 0.08}]
