@@ -531,6 +531,12 @@ def test_shared_top_plate_keeps_two_capacitors(case, capsys):
     assert code == 0, out
 
 
+def test_cmim_array_without_dummy_ring_passes(case, capsys):
+    code, out = check(case("cmim_no_ring"), capsys)
+    assert "0 ring dummies on the outer ring of the array" in out
+    assert code == 0, out
+
+
 def test_cmim_centroid_one_step_off_passes(case, capsys):
     # C1 at x = 18 to 18.01 and C2 at 9 to 8.99: array unmoved, C1 0.01 / 2 = 0.005, C2 -0.005
     code, out = check(case("cmim_centroid_one_step"), capsys)

@@ -931,6 +931,8 @@ def check_resistor_orientation(drawing, report, sites):
 def check_ring_dummies(drawing, report, table, sites):
     """Every MIM plate on the outer ring of the array is a dummy on the dummy net, as many as the table states.
 
+    A table that states no ring dummies lets active plates stand on the ring.
+
     A plate is on the ring when it reaches past the inner edge of the outermost plates on any side, so a
     plate moved by a few grid steps keeps its place.
     """
@@ -958,7 +960,7 @@ def check_ring_dummies(drawing, report, table, sites):
                 bad += 1
                 report.fail(f"ring dummy at {drawing.where(site)} is on {net or 'an unlabelled net'}, "
                             f"table states {dummy_net}")
-        elif site.placed:
+        elif site.placed and expected:
             bad += 1
             top, bottom = (drawing.name_of(site.nets[plate]) or "an unlabelled net" for plate in ("top", "bottom"))
             report.fail(f"MIM plate at {drawing.where(site)} on the outer ring of the array is no dummy: "
