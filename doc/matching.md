@@ -15,21 +15,48 @@ A table names the matched devices of a cell, the nets of their terminals and the
 | key | level | contents |
 |---|---|---|
 | devices | table | one entry for each matched device, by name |
-| kind | entry | `hbt` or `mos` |
+| kind | entry | `hbt`, `mos`, `resistor` or `capacitor` |
 | collector, base, emitter | hbt entry | the net of each terminal |
 | drain, gate, source | mos entry | the net of each terminal |
 | model | mos entry | `sg13_hv_nmos` or `sg13_hv_pmos` |
-| units | entry | active unit sites of the device (for MOS, gate fingers) |
-| dummies | entry | dummy sites that the device owns, end dummies not included |
+| ends | resistor entry | the two nets at the ends of the series chain, in either order |
+| top, bottom | capacitor entry | the net of each plate |
+| units | entry | active unit sites of the device (for MOS, gate fingers, for a resistor, rppd segments) |
+| dummies | entry | dummy sites that the device owns, end and ring dummies not included |
 | dummy_net | entry or table | the net that every terminal of a dummy is tied to |
-| end_dummies | table | dummy fingers at each end of every MOS row, required when any entry is MOS |
+| end_dummies | table | dummy sites at each end of every MOS or rppd row, required when any entry is MOS or a resistor |
+| ring_dummies | table | dummy MIM plates on the outer ring of the array, required when any entry is a capacitor |
 | rings | table | each guard ring net with its tap, `ptap` or `ntap` |
 
-No two entries of one kind may share the net that groups them (the collector or the drain). A table that breaks any of these rules can't be used, and the file is not judged.
+No two entries may share the net that groups them (the collector, the drain or the bottom plate), and no two resistors may have the same ends. The ends of a resistor must be two different nets. Top plates may be shared, as on a summing node. A table that breaks any of these rules can't be used, and the file is not judged.
+
+The resistor and capacitor tables take this form.
+
+```python
+MATCHING = {
+    "devices": {
+        "R2": {"kind": "resistor", "ends": ["P", "A"], "units": 2, "dummies": 0},
+        "R3": {"kind": "resistor", "ends": ["A", "B"], "units": 4, "dummies": 0},
+    },
+    "rings": {"VSS": "ptap"},
+    "dummy_net": "VSS",
+    "end_dummies": 1,
+}
+
+MATCHING = {
+    "devices": {
+        "C1": {"kind": "capacitor", "top": "S", "bottom": "B1", "units": 2, "dummies": 0},
+        "C2": {"kind": "capacitor", "top": "S", "bottom": "B2", "units": 2, "dummies": 0},
+    },
+    "rings": {"VSS": "ptap"},
+    "dummy_net": "VSS",
+    "ring_dummies": 12,
+}
+```
 
 ## Nets
 
-Conductors are p+ tap (Activ and pSD outside NWell), n+ tap (Activ inside NWell with neither pSD nor nSD.block), transistor diffusion, GatPoly, Cont, Metal1 to Metal5 and Via1 to Via4. An Activ shape that a GatPoly shape crosses is transistor diffusion, whatever its implant, and never tap. The diffusion is that Activ less GatPoly. Taps, diffusion and GatPoly each join Metal1 through Cont, and each metal joins the next through its via. A net takes its name from the labels (the metal's text layer) placed in the top cell itself. A label that lies on no metal of its layer, and two different labels on one net, are findings.
+Conductors are p+ tap (Activ and pSD outside NWell), n+ tap (Activ inside NWell with neither pSD nor nSD.block), transistor diffusion, GatPoly less PolyRes, Cont, Metal1 to Metal5, TopMetal1, TopMetal2, the vias between them (Via1 to Via4, TopVia1 and TopVia2), MIM and Vmim. An Activ shape that a GatPoly shape crosses is transistor diffusion, whatever its implant, and never tap. The diffusion is that Activ less GatPoly. GatPoly under PolyRes is a resistor body and conducts nothing, so the two heads of an rppd segment stay apart. Taps, diffusion and GatPoly each join Metal1 through Cont, and each metal joins the next through its via. A MIM shape joins TopMetal1 through Vmim, and never the Metal5 under it. A net takes its name from the labels (the text layer of Metal1 to TopMetal2) placed in the top cell itself. A label that lies on no metal of its layer, and two different labels on one net, are findings.
 
 Every net that the table names must carry a label in the top cell: each terminal of each device, the dummy net and each ring net.
 
@@ -58,23 +85,45 @@ A channel that lies partly under one of these layers, or under pSD without NWell
 
 MOS sites need Activ, GatPoly, Cont and Metal1, and ThickGateOx when the table names an sg13_hv model, and pSD and NWell when it names sg13_hv_pmos. A file in which one of these holds no shape can't be judged.
 
+### rppd
+
+A unit site of an rppd resistor is one segment body, which is one merged polygon of GatPoly under PolyRes. The body must be a box and lie wholly under SalBlock and pSD, since a salicided or n+ body is no rppd. Its two terminals are the poly heads found one database unit beyond the middle of each body edge. Exactly two opposite edges must have a head beyond them, and they set the direction of the segment's current. Width and length are measured as for a MOS finger, and a segment of another size than most is no unit.
+
+rppd sites need GatPoly, PolyRes, Cont, Metal1, SalBlock and pSD.
+
+### MIM
+
+A unit site of a cap_cmim capacitor is one merged MIM shape (the plate). The plate must be a box and lie wholly over Metal5. Its top is the net of the MIM shape itself, reached through Vmim from TopMetal1, and its bottom is the net of the Metal5 under its centre. A plate of another size than most is no unit. A plate without Vmim has its top on a net of its own, which carries no label.
+
+MIM sites need MIM, Metal5, Vmim and TopMetal1.
+
 ## Devices and dummies
 
-A site whose terminals are all on one net is a dummy. MOS dummies at the ends of rows are end dummies (see Rows and end dummies). Any other dummy counts for the device whose table entry owns dummies on that net.
+A site whose terminals are all on one net is a dummy. MOS and rppd dummies at the ends of rows are end dummies (see Rows and end dummies), and MIM dummies on the outer ring of the array are ring dummies (see Ring dummies). Any other dummy counts for the device whose table entry owns dummies on that net.
 
-An HBT site that is no dummy is given to the device whose collector net it is on, and counts for that device only if its base and emitter are also on the nets that the table names. A MOS finger is given to the device whose drain net is on one of its two sides. Either side may be the drain. When the two sides are the drains of two devices, the finger goes to the one whose terminals it fits best, and to the first in the table on a tie. The finger counts for the device only if its gate and source are on the table's nets and its model is the table's. Otherwise the finding names the device, the site and the terminal, for example "Q1 unit at (0.000, 12.420): base on B2, table states B1" or "A unit at (-1.320, 0.500) is drawn as sg13_lv_nmos (no ThickGateOx over it), table states sg13_hv_nmos". Every dummy finger must also be drawn as a model that the table names. Unit and dummy counts must equal the table.
+An HBT site that is no dummy is given to the device whose collector net it is on, and counts for that device only if its base and emitter are also on the nets that the table names. A MOS finger is given to the device whose drain net is on one of its two sides. Either side may be the drain. When the two sides are the drains of two devices, the finger goes to the one whose terminals it fits best, and to the first in the table on a tie. The finger counts for the device only if its gate and source are on the table's nets and its model is the table's. Otherwise the finding names the device, the site and the terminal, for example "Q1 unit at (0.000, 12.420): base on B2, table states B1" or "A unit at (-1.320, 0.500) is drawn as sg13_lv_nmos (no ThickGateOx over it), table states sg13_hv_nmos". Every dummy finger must also be drawn as a model that the table names. A MIM plate is given to the capacitor whose bottom net it is on, and counts only if its top is on the table's top net. Plates of two capacitors whose tops share a net therefore stay two devices. Unit and dummy counts must equal the table.
+
+### Series chains
+
+rppd segments that are no dummies are first joined into series chains. Two segments are in series through a net that touches exactly two of their heads, no other terminal of any site, and no net that the table names (a device end, the dummy net or a ring net). A label on a net that the table does not name does not stop a chain. Each chain runs between two end nets, and it is given whole to the resistor whose ends are those two nets. A chain whose ends no resistor of the table has fails, as does a chain that closes on itself or starts and ends on one net, and a resistor drawn as two or more chains in parallel. At a net that touches three heads no chain continues, so each segment there ends a chain of its own and fails unless the table names that net.
 
 ## Rows and end dummies
 
-MOS fingers whose channels share both edges across their current form a row, ordered along the current. The dummies met from each end of a row before its first active finger are that end's end dummies, and every row end must hold exactly the table's end_dummies, each on the dummy net. A row that holds only dummies fails.
+MOS fingers whose channels share both edges across their current form a row, ordered along the current. rppd segments whose bodies share both edges along their current form a row, ordered across it, so that the segments of one row stand side by side. The dummies met from each end of a row before its first active site are that end's end dummies, and every row end must hold exactly the table's end_dummies, each on the dummy net. A row that holds only dummies fails.
 
 The end dummies are counted by their place in the row. Their distance from the units, and whether they share the units' diffusion, are not judged. In the mirrors the end dummies share the row's diffusion, because the sources are on the rail. In the diff pairs each end dummy sits on an Activ island of its own.
+
+## Ring dummies
+
+A MIM plate lies on the outer ring of the array when it reaches west of the east edge of the westmost plate, or past the matching edge on any other side. A plate moved by a few grid steps therefore keeps its place. Every plate on the outer ring must be a dummy on the dummy net, and their number must equal the table's ring_dummies. A missing ring plate fails on the count, and an active plate on the ring fails on its own. When the table states no ring dummies, active plates may stand on the ring, and any dummy there fails on the count.
 
 ## Orientation
 
 Every placed HBT site is keyed by the direction of its collector and base from the window and by the window's long axis. A site that faces another way than the majority fails with "turned against the others". When no way holds a majority, the cell fails as a whole.
 
 The HBT rule does not carry over to MOS, because the two fingers of a unit face each other across their shared drain. The check holds two rules instead. Every gate must run the same way as most gates of the cell, and a finger whose gate runs the other way is turned against the others. Each device must have as many fingers with the drain on one side as on the other (west and east, or south and north), so that an asymmetry between the source and the drain sides of a finger, such as an angled implant, reaches every device alike. A device with an odd finger count can't meet the second rule.
+
+Every rppd segment must carry its current the same way as most segments. The direction of the current within a segment is not judged. MIM plates have no orientation.
 
 ## Centroids
 
@@ -91,15 +140,21 @@ The table maps each ring net to its tap, ptap or ntap. A ring is the tap of that
 
 ## Test cases
 
-tests/cases holds the inputs of tests/test_matching.py. A case draws a pattern of npn leaves with labels on their terminals, draws a MOS array with the device generator (a `[mos]` table with its rows, devices, nets and finger size), or builds a real cell. Edits are then applied to the shapes of the top cell: cuts, added boxes, shifted shapes, label edits, a flattening or a whole-cell turn. A MOS row may also be written out island by island, with `|` between islands, a bare net for a strip, `(NET)` for a gate and `[NET]` for a dummy gate, which draws arrangements that the generator's unit rows can't.
+tests/cases holds the inputs of tests/test_matching.py. A case draws a pattern of npn leaves with labels on their terminals, draws a MOS array with the device generator (a `[mos]` table with its rows, devices, nets and finger size), draws rows of rppd segments (an `[rppd]` table, each segment written as the nets of its lower and upper head), draws a MIM array (a `[cmim]` table with a pattern of letters like the npn one), or builds a real cell. Edits are then applied to the shapes of the top cell: cuts, added boxes, shifted shapes, label edits, a flattening or a whole-cell turn. A MOS row may also be written out island by island, with `|` between islands, a bare net for a strip, `(NET)` for a gate and `[NET]` for a dummy gate, which draws arrangements that the generator's unit rows can't.
 
 The centroid figures that the tests expect are worked out from the site coordinates in the tests' comments, independently of the check. For MOS this is mos_pair, with A and B in AB over BA, W = 1 um and L = 0.5 um. The one step case moves one A gate 0.02 um east and one B gate 0.02 um west, which leaves the array centroid in place and puts A 0.005 um east of it and B 0.005 um west. The two step case moves them 0.04 um and fails. The worst error cases move one gate 0.08 um and the other 0.02 um the other way, in both orders, so that the larger error (0.015 um against 0.010 um) is reported as the worst either way.
+
+The rppd cases are drawn by the tests themselves, because the rppd generator lives on another branch. Heads of one net in one channel between rows are joined on a Metal3 track through Metal2 stubs, nets in capitals are labelled on their tracks, and a dummy is tied along its side on Metal1. rppd_string holds R2 (P to A) and R3 (A to B) of four units each in two rows of six segments, 2 um wide, 6 um long and 3 um apart, every unit in series through unlabelled nets. Its centroid steps and worst error cases move one R2 and one R3 segment by the same amounts as the MOS gates, with four units a device. rppd_two_units is the case of the design review, R3 of two units in series, which must be one device. rppd_port_between and rppd_label_between draw the same four units, once with the middle net M named by the table (two resistors) and once with M labelled but named by no device (one resistor of four units).
+
+The MIM cases draw 5 um plates at a 9 um pitch in a 4 x 4 array, C1 and C2 on two core sites each and twelve ring dummies. The core top plates are strapped into one summing net S on TopMetal1 and labelled on TopMetal2. The centroid steps move one C1 and one C2 plate 0.01 um and 0.02 um apart, and the worst error cases 0.16 um and 0.08 um the other way, in both orders (0.075 um against 0.045 um).
 
 ## Built cells
 
 `orach-tiles check build/gds/*.gds` on the cells built from main after the MOS part was merged gives MATCHING PASS for all seven cells, with a worst centroid error of 0.000 um in every matched cell. The rings alone pass with their enclosure not judged, since they hold no site.
 
 The first mirrors failed here. Their rows were stacked with the gate levels of two rows between one pair and the strip tracks of two rows between the next, and the two gaps differed (in nmos_mirror the row centres were 2.00, 7.04, 16.04, 21.08 and 29.48 um). The reference row was therefore not midway between its neighbours, and REF was 0.855 um (nmos_mirror) and 1.131 um (pmos_mirror) off the array centroid in y. The generator now stacks every row at one pitch, set by the widest band, and both mirrors pass.
+
+The rppd_string cell of the string branch (commit e5ee288), built with that branch's generator and checked here with its draft table, gives MATCHING PASS: two rows of segments with one end dummy at each end, R2, R3 and R4 of 2, 4 and 54 units, and a worst centroid error of 0.000 um. No cmim_array cell existed to check.
 
 ## Known misses
 
