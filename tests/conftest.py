@@ -271,7 +271,7 @@ def build_mos_case(name, folder):
     return finish(case, top, folder, name)
 
 
-# rppd rows: heads reach Rppd.c to the contact row, then the contact and its poly enclosure
+# rppd heads reach Rppd.c to the contact row, then the contact and its poly enclosure
 HEAD = RULES["Rppd.c"] + RULES["Cnt.a"] + RULES["Cnt.d"]
 HEAD_METAL = RULES["V1.a"] + 2 * RULES["V1.c1"]
 SEGMENT_SPACE = 1.0
@@ -321,7 +321,7 @@ def build_rppd_case(name, folder):
     ensure_layers(layout)
     top = layout.create_cell(name)
 
-    # heads by channel: channel r lies below row r
+    # heads by channel, channel r below row r
     channels = {}
     segments = []
     for row, line in enumerate(rows):
@@ -375,7 +375,8 @@ def build_rppd_case(name, folder):
     return finish(case, top, folder, name)
 
 
-# MIM arrays: Metal5 plates apart by their MIM.c margins and this space, dummies tied on a tab to the east
+# Metal5 plates of a MIM array stand apart by their MIM.c margins and this space, and dummies are tied
+# on a tab to their east
 PLATE_SPACE = 2.8
 TAB = 1.0
 TAB_HEIGHT = 2.0

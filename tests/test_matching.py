@@ -406,7 +406,7 @@ def test_rppd_pattern_passes(case, capsys, name):
 
 
 def test_two_series_units_are_one_resistor(case, capsys):
-    # R3 runs from A over the unlabelled net b to B; R2 from P over p to A
+    # R3 runs from A over the unlabelled net b to B, and R2 from P over p to A
     code, out = check(case("rppd_two_units"), capsys)
     assert "R3 active centroid (8.500, 6.430) um over 2 units, error 0.000 um" in out
     assert "R2 active centroid (8.500, 6.430) um over 2 units, error 0.000 um" in out

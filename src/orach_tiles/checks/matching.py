@@ -126,7 +126,7 @@ class Drawing:
         for lower, upper in zip(STACK, STACK[1:]):
             self.l2n.connect(self.conductors[lower], self.conductors[upper])
 
-        # the MIM shape is the top plate, reached from TopMetal1 through Vmim; Metal5 below it is the bottom plate
+        # the MIM shape is the top plate and reaches TopMetal1 through Vmim, never the Metal5 below it
         self.l2n.connect(self.conductors["MIM"], self.conductors["Vmim"])
         self.l2n.connect(self.conductors["Vmim"], self.conductors["TopMetal1"])
         self.l2n.extract_netlist()
@@ -493,7 +493,7 @@ def table_errors(table):
             errors.append(f"table entries {groups[net]} and {name} share {shared}")
         groups[net] = name
 
-    # dummies placed by their position: at the row ends of MOS and rppd rows, on the outer ring of MIM plates
+    # dummies counted by their place, at the ends of MOS and rppd rows and on the ring of MIM plates
     kinds = {device.get("kind") for device in table.get("devices", {}).values()}
     for key, nouns in (("end_dummies", {"mos": "MOS devices", "resistor": "resistors"}),
                        ("ring_dummies", {"capacitor": "capacitors"})):
@@ -708,7 +708,7 @@ def resistor_chains(drawing, table, sites):
             seen.update(id(member) for member in path)
             chains.append((path, (start, end)))
 
-    # what is left closes on itself through inner nets alone
+    # segments left over close on themselves through inner nets alone
     for site in segments:
         if id(site) not in seen:
             path, _ = follow(site, next(iter(site.nets.values())), touching, inner)
@@ -816,7 +816,7 @@ def assign_sites(drawing, report, table, sites):
     return {name: (active[name], owned[name]) for name in entries}
 
 
-# sites that stand in rows: MOS fingers follow each other along their current, rppd segments across it
+# MOS fingers follow each other along their current in a row, rppd segments across it
 ROW_KINDS = {"mos": "finger", "resistor": "segment"}
 ACROSS = {"x": "y", "y": "x"}
 
