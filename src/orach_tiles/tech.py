@@ -26,6 +26,7 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "PWell.block": (46, 21),
     "EmWind": (33, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
