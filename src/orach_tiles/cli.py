@@ -37,6 +37,17 @@ def _check(arguments):
         return UNREADABLE
 
 
+def _margins(arguments):
+    from .checks.margins import UNREADABLE, main as margins_main
+
+    try:
+        return margins_main(arguments.gds)
+    except Exception:
+        traceback.print_exc()
+        print("orach-tiles: the margin check stopped before a verdict", file=sys.stderr)
+        return UNREADABLE
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="orach-tiles")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -50,6 +61,10 @@ def main(argv=None):
     check.add_argument("gds", nargs="+")
     check.add_argument("--table", help="cell whose matching table applies (default: the GDS's top cell)")
     check.set_defaults(run=_check)
+
+    margins = commands.add_parser("margins", help="margins of a built cell against LU.b and the wide-metal spaces")
+    margins.add_argument("gds", nargs="+")
+    margins.set_defaults(run=_margins)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
