@@ -19,7 +19,7 @@ export PDK_ROOT
 # a recipe that fails leaves no half-made target behind
 .DELETE_ON_ERROR:
 
-.PHONY: all setup leaf gds netlists check matching test signoff clean
+.PHONY: all setup leaf gds netlists check matching margins test signoff clean
 
 all: setup leaf gds netlists check signoff
 
@@ -51,10 +51,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
 test: setup leaf
 	$(BIN)/python -m pytest -q
 
-check: test matching
+check: test matching margins
 
 matching: gds
 	$(BIN)/orach-tiles check $(GDS)
+
+margins: gds
+	$(BIN)/orach-tiles margins $(GDS)
 
 # every configuration runs whole, then the pending list and the last line of each run are printed
 signoff: gds netlists
