@@ -9,7 +9,7 @@ make        # installs the package, builds every layout and netlist, runs the ch
 make test   # runs the tests
 ```
 
-`make` alone runs the targets setup, leaf, gds, netlists, check and signoff in that order, and check runs test and then matching. Each target can also be made on its own. The package is installed into .venv from PyPI (klayout and pytest). The PDK is read from $PDK_ROOT/ihp-sg13g2, with PDK_ROOT set to /opt/pdk when it is not in the environment, and KLayout, xschem, Magic, netgen and ngspice must be on the path. KLAYOUT_PATH defaults to the kit's libs.tech/klayout folder.
+`make` alone runs the targets setup, leaf, gds, netlists, check and signoff in that order, and check runs test, matching and margins. Each target can also be made on its own. The package is installed into .venv from PyPI (klayout and pytest). The PDK is read from $PDK_ROOT/ihp-sg13g2, with PDK_ROOT set to /opt/pdk when it is not in the environment, and KLayout, xschem, Magic, netgen and ngspice must be on the path. KLAYOUT_PATH defaults to the kit's libs.tech/klayout folder.
 
 `make` ends with the sign-off runs. Each configuration is run whole, then signoff/pending is printed, and the last lines give the verdict of every configuration as the last line of its run, for example:
 
@@ -46,7 +46,7 @@ The states are those of `signoff run signoff/tiles.toml` and `orach-tiles check`
 
 | path | contents |
 |---|---|
-| src/orach_tiles/ | layer table, device generators, primitives and the matching check |
+| src/orach_tiles/ | layer table, device generators, primitives, the matching check and the rule margins |
 | xschem/ | schematics and symbols |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
@@ -59,6 +59,7 @@ The states are those of `signoff run signoff/tiles.toml` and `orach-tiles check`
 |---|---|
 | `orach-tiles gds [CELL ...] [--out FOLDER]` | writes FOLDER/CELL.gds (default build/gds), every cell when none is named |
 | `orach-tiles check GDS ... [--table CELL]` | matching check: unit sites and their terminals, centroids, dummy counts, orientation, ports and guard rings (doc/matching.md) |
+| `orach-tiles margins GDS ...` | margins against LU.b (tie distance) and the wide-metal spaces M1.e, M1.f, Mn.e, Mn.f and TM2.bR (doc/rule_margins.md) |
 
 Paths are taken relative to the current folder. `orach-tiles gds` checks every cell name before it writes anything, and an unknown name stops it with exit code 2 and the list of cells. A cell that cannot be built or written stops it with exit code 1. Each GDS is written to a temporary file in the same folder and then renamed, so a failed write leaves the previous file as it was. The leaf is read from build/leaf/npn13G2_unit.gds under the current folder, or from $ORACH_LEAF.
 
