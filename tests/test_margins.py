@@ -133,10 +133,12 @@ def test_space_one_step_short_fails(run, name, line):
 
 
 @pytest.mark.parametrize("name, line", [
-    ("margins_m1e_short_run", "Metal1 no space below 10.220 um beside a line wider than 0.300 um over a run above 1.000 um"),
+    ("margins_m1e_short_run",
+     "Metal1 no space below 10.220 um beside a line wider than 0.300 um over a run above 1.000 um"),
     ("margins_m1e_width_at_limit", "Metal1 no line wider than 0.300 um"),
     ("margins_mne_width_at_limit", "Metal3 no line wider than 0.390 um"),
-    ("margins_tm2br_short_run", "TopMetal2 no space below 15.000 um beside a line wider than 5.000 um over a run above 50.000 um"),
+    ("margins_tm2br_short_run",
+     "TopMetal2 no space below 15.000 um beside a line wider than 5.000 um over a run above 50.000 um"),
 ])
 def test_run_or_width_at_the_threshold_does_not_count(run, name, line):
     code, out = run(name)

@@ -165,7 +165,10 @@ def run_along(part, other):
 
 
 def wide_spaces(metal, rule, dbu):
-    """Every facing pair of edges on one layer that rule judges, as Space records."""
+    """Every facing pair of edges on one layer that rule judges, as Space records.
+
+    None when no line of the layer is wide enough for the rule.
+    """
     width, run = WIDE_LINES[rule]
     half = steps(width, dbu) // 2
     required = steps(RULES[rule], dbu)
