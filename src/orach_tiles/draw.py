@@ -65,6 +65,25 @@ def contacts_along(cell, x1, y1, x2, y2, inset):
             rect(cell, "Cont", centre - size / 2, along - size / 2, centre + size / 2, along + size / 2)
 
 
+def cut_array(cell, name, x1, y1, x2, y2, size, space):
+    """As many square cuts as fit in the box at the given space, centred in it; returns their count."""
+    counts, starts = [], []
+    for low, high in ((x1, x2), (y1, y2)):
+        count = int((high - low + space) / (size + space) + 1e-6)
+        if count < 1:
+            raise ValueError(f"no {name} cut of {size} um fits in a box {high - low:.3f} um across")
+        used = count * size + (count - 1) * space
+        counts.append(count)
+        starts.append(round((low + (high - low - used) / 2) / GRID) * GRID)
+    pitch = size + space
+    for column in range(counts[0]):
+        for row in range(counts[1]):
+            x = starts[0] + column * pitch
+            y = starts[1] + row * pitch
+            rect(cell, name, x, y, x + size, y + size)
+    return counts[0] * counts[1]
+
+
 def ensure_layers(layout):
     for name in LAYERS:
         layer(layout, name)
