@@ -200,7 +200,7 @@ def test_netlist_fails_on_missing_symbols(netlist_repo, tmp_path):
 def test_gds_with_an_unknown_cell_writes_nothing(tmp_path):
     result = orach_tiles("gds", "hbt_pair", "nocell", "--out", "out", cwd=tmp_path)
     assert result.returncode != 0
-    assert "no cell nocell; cells are hbt_pair, nmos_diffpair, nmos_mirror, nwell_ring, pmos_diffpair, pmos_mirror, ptap_ring" in result.stderr
+    assert "no cell nocell; cells are cmim_array, hbt_pair, nmos_diffpair, nmos_mirror, nwell_ring, pmos_diffpair, pmos_mirror, ptap_ring" in result.stderr
     assert not any(tmp_path.iterdir())
 
 
