@@ -48,19 +48,19 @@ alter @vbint[acmag] = 0
 
 setplot const
 let unit_ref = cref_pf / 8
-let error_vbe = 100 * (cvbe_pf / 1 / unit_ref - 1)
-let error_dvbe = 100 * (cdvbe_pf / 8 / unit_ref - 1)
-let error_int = 100 * (cint_pf / 8 / unit_ref - 1)
+let vbe_error_pct = 100 * (cvbe_pf / 1 / unit_ref - 1)
+let dvbe_error_pct = 100 * (cdvbe_pf / 8 / unit_ref - 1)
+let int_error_pct = 100 * (cint_pf / 8 / unit_ref - 1)
 
 * the error of largest size, with its sign
-let ratio_error_pct = error_vbe
-if abs(error_dvbe) > abs(ratio_error_pct)
-  let ratio_error_pct = error_dvbe
+let ratio_error_pct = vbe_error_pct
+if abs(dvbe_error_pct) > abs(ratio_error_pct)
+  let ratio_error_pct = dvbe_error_pct
 end
-if abs(error_int) > abs(ratio_error_pct)
-  let ratio_error_pct = error_int
+if abs(int_error_pct) > abs(ratio_error_pct)
+  let ratio_error_pct = int_error_pct
 end
-print cref_pf cvbe_pf cdvbe_pf cint_pf error_vbe error_dvbe error_int ratio_error_pct
+print cref_pf cvbe_pf cdvbe_pf cint_pf vbe_error_pct dvbe_error_pct int_error_pct ratio_error_pct
 .endc
 
 .end

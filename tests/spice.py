@@ -21,7 +21,10 @@ def simulate(deck_text, folder):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
-    if result.returncode or re.search(r"error|too small|aborted", log, re.I):
+
+    # a figure's name, such as ratio_error_pct, is no message
+    messages = re.sub(r"^\w+\s*=\s*\S+\s*$", "", log, flags=re.M)
+    if result.returncode or re.search(r"error|too small|aborted", messages, re.I):
         raise RuntimeError(f"ngspice failed:\n{log[-2000:]}")
     figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M)}
     if not figures:
