@@ -12,11 +12,11 @@ from ..tech import RULES
 
 NAME = "cmim_array"
 
-# Metal4 tracks under each row, one a bottom net present in the row
+# Metal4 tracks under each row, one for each bottom net in the row
 TRACK_WIDTH = 1.0
 TRACK_PITCH = 2.0
 
-# TopMetal2 tracks over each column, one a top net present in the column; TopVia2 needs TV2.d either side
+# TopMetal2 tracks over each column, one for each top net in the column, wide enough for TopVia2 and TV2.d
 RISER_WIDTH = max(RULES["TM2.a"], RULES["TV2.a"] + 2 * RULES["TV2.d"])
 RISER_PITCH = RISER_WIDTH + RULES["TM2.b"]
 
@@ -27,7 +27,7 @@ STRAP_GAP = 1.0
 STRAP_OVERHANG = 0.3
 LABEL_LENGTH = 1.0
 
-# TopMetal1 bars of the top nets above the array, upward; TopVia2 needs TV2.c either side
+# TopMetal1 bars of the top nets above the array, upward, wide enough for TopVia2 and TV2.c
 BAR_WIDTH = max(RULES["TM1.a"], RULES["TV2.a"] + 2 * RULES["TV2.c"], RISER_WIDTH)
 BAR_PITCH = BAR_WIDTH + RULES["TM1.b"]
 BAR_GAP = max(RULES["TM1.b"], RULES["MIM.e"])
@@ -85,7 +85,6 @@ class CapacitorArray:
         if odd and size % 2 == 0:
             size += 1
 
-        # sites in doubled coordinates about the centre, so that an even core has no half steps
         pairs = {name: count // 2 for name, count in self.counts.items()}
         groups = orbits(size)
         pairs[None] = sum(len(group) for group in groups) - sum(pairs.values())
