@@ -41,13 +41,9 @@ def via_array(cell, lower, upper, x, y, columns, rows):
     cut = VIAS[lower, upper]
     width, below, above = (RULES[name] for name in CUT_RULES[cut])
     space = RULES[SPACE_RULES[cut]]
-    pitch = width + space
-    span_x, span_y = columns * pitch - space, rows * pitch - space
+    span_x, span_y = columns * (width + space) - space, rows * (width + space) - space
     x0, y0 = x - span_x / 2, y - span_y / 2
-    for column in range(columns):
-        for row in range(rows):
-            left, bottom = x0 + column * pitch, y0 + row * pitch
-            rect(cell, cut, left, bottom, left + width, bottom + width)
+    cut_array(cell, cut, x0, y0, x0 + span_x, y0 + span_y, width, space)
     for metal, enclosure in ((lower, below), (upper, above)):
         rect(cell, metal, x0 - enclosure, y0 - enclosure, x0 + span_x + enclosure, y0 + span_y + enclosure)
 
