@@ -287,7 +287,7 @@ def test_impossible_counts_are_refused(counts, message):
 
 def test_matching_table_states_the_drawn_counts():
     table = cmim_array.MATCHING
-    assert table["dummy_ring"] == 1 and table["rings"] == {"VSS": "ptap"}
+    assert table["ring_dummies"] == 7 * 7 - 5 * 5 and table["rings"] == {"VSS": "ptap"}
     assert table["devices"]["REF"] == {"kind": "capacitor", "bottom": "BREF", "top": "TREF", "units": 8, "dummies": 0}
     assert {name: entry["units"] for name, entry in table["devices"].items()} == COUNTS
 
