@@ -25,8 +25,8 @@ The findings come from five readings. O, L, B and S are the review of the first 
      - The matching check misgroups series resistor segments and capacitors that share a top plate.
      - serious
      - Resistors are grouped by the end nets of their merged series chain, capacitors by their bottom-plate net. The HBT part groups sites by collector net, and a site whose terminals are all on one net is a dummy.
-     - HBT part: tests/test_matching.py (the cases under tests/cases). Resistor and capacitor parts: cases with a two-segment R3 and a shared-top-plate array, written with rppd_string and cmim_array
-     - open (HBT part closed)
+     - tests/test_matching.py: the HBT cases, and the cases rppd_two_units (one device), rppd_port_between (two devices), rppd_label_between (one device) and cmim_shared_top (two devices); the matching check on rppd_string and cmim_array in CI
+     - closed
    * - O3
      - The npn leaf's own uncontacted p+ loops pass as guard rings, so a broken real ring is missed.
      - moderate
@@ -225,3 +225,15 @@ The findings come from five readings. O, L, B and S are the review of the first 
      - Every join lands on blocks of six cuts (3 x 2), and A and B are sensed at R3's own heads on tracks of their own, so the run to the next resistor adds to R2 or R4, where it is a far smaller part. The string is extracted with wire resistance (parasitics = "rc"). The ratio then reads +0.014 % at tt.
      - `signoff sim signoff/tiles.toml string` at every corner, on the cell extracted with wire resistance
      - closed
+   * - S2
+     - α = 8 matches VBE/ΔVBE of one npn13G2 unit at r = 20 only between about 100 nA (7.62) and 1 uA (8.39) a unit. At the few nA a unit that a large front-end array carries, the ratio is near 6.8 (10 nA), so μ at 27 °C moves away from one half.
+     - moderate
+     - None in this cell, whose counts are arguments. The modulator takes α from the front end's unit current once the sizing study sets it.
+     - tests/test_alpha.py (benches/alpha.sp at 10 nA, 100 nA and 1 uA a unit)
+     - open
+   * - S3
+     - CVBE is a single unit, so its spread against CREF is about 0.042 % (σ), and its 3σ of about 0.14 % exceeds the ±0.1 % of cmim_ratio, which is judged at the nominal draw only.
+     - moderate
+     - None here. The modulator's error budget must carry the capacitor spread, and two units of CVBE with 16 of CDVBE would lower it by √2 at 9 more units of area.
+     - `signoff sim signoff/tiles.toml cmim --corner tt --samples 40` (cmim_spread, 0.0485 %)
+     - open

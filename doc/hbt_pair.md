@@ -124,6 +124,10 @@ ptap_ring is drawn by src/orach_tiles/devices/taps.py as four strips of p+ activ
 
 The ring cell is signed off on its own in DRC and extraction. signoff's LVS refuses an analog cell with no device in its schematic, so ptap_ring's LVS stands open as a 'tool:' row of signoff/pending. The matching check's ring closure on ptap_ring.gds and the LVS of hbt_pair, which contains the ring, stand in for it.
 
+## Rule margins
+
+`orach-tiles margins` at commit c910999 (doc/rule_margins.md) finds N+ Activ in the collector contact strips of the npn13G2 leaves at most 16.220 um from a contacted substrate tie, a margin of 3.780 um against LU.b's 20 um, and ptap_ring alone has no N+ Activ. The least wide-metal margin of hbt_pair is 0.260 um on Metal4 (Mn.e), between two 0.5 um wide straps 0.5 um apart. ptap_ring has no wide line with a neighbour in reach.
+
 ## Run time
 
 .ci/run took 26 s on a clean clone of main restricted to two cores (`taskset -c 0,1`), with an empty HOME, including the package install, the layouts, the netlists, the tests and the whole `signoff run signoff/tiles.toml`. This was the run made after the pair bench and nwell_ring were merged.

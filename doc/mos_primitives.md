@@ -201,6 +201,19 @@ The NMOS cells sit in a closed ring of p+ tap on VSS (the ptap_ring sub-cell), 0
 
 The size is the cell's bounding box, the outer edge of its ring (of its NWell in the PMOS cells), and the area is that of the box. DRC ran the kit's main and extra rules without the density and antenna rules. LVS also found the port order to be that of the configuration. Extraction gives wiring capacitance only, because the cells do not ask for wire resistance. The gate node carries most of it, 405 fF of nmos_mirror's 577 fF and 156 fF of pmos_mirror's 233 fF lying between G and the rail. The matching check is `.venv/bin/orach-tiles check build/gds/CELL.gds` on the GDS of the same build. It found every row with one end dummy at each end and the ring closed, contacted and around every site.
 
+## Rule margins
+
+From `orach-tiles margins build/gds/CELL.gds` at commit c910999 (doc/rule_margins.md):
+
+| cell | LU.b largest distance | LU.b margin | least wide-metal margin |
+|---|---|---|---|
+| nmos_mirror | 19.465 um | 0.535 um | 0.260 um, Metal3 (Mn.e) |
+| pmos_mirror | not applicable, no N+ Activ | | 0.260 um, Metal3 (Mn.e) |
+| nmos_diffpair | 15.640 um | 4.360 um | 0.260 um, Metal3 (Mn.e) |
+| pmos_diffpair | not applicable, no N+ Activ | | 0.260 um, Metal3 (Mn.e) |
+
+The N+ rows of nmos_mirror are tied only by the ring around the array, and its middle row lies 19.465 um from the ring's top and bottom sides, so a mirror with more rows needs a tie inside the array. The LU.a distance of the PMOS cells, from P+ Activ in the NWell to the n-well tie, is not measured by the script.
+
 ## Limits and doubts
 
 The nmos mirror unit's L of 30 um is three times the longest L of the range that the kit's card states for the hv nmos (0.45 to 10 um). A unit of W/L = 0.27 (for 200 mV of ID/gm at 2 uA) and 240 um² (for the ratio spread) needs that length, so every figure of nmos_mirror rests on the card beyond its fitted range.

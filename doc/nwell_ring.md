@@ -30,3 +30,5 @@ The figures come from `signoff run signoff/tiles.toml` on main after the sg13_hv
 | matching check | ring VDD is closed and contacted, MATCHING PASS |
 
 signoff's LVS refuses an analog cell with no device in its schematic, and ntap1 is a wire, so the LVS of nwell_ring stands open as a 'tool:' row of signoff/pending. The matching check's ring rules stand in for it: the ring must be n+ tap contacted on VDD and hold a closed loop. The test cases nwell_ring_gap, nwell_ring_uncontacted and nwell_ring_wrong_net fail as they should. tests/test_structure.py holds the drawn shape: a tap at least 1 um wide, one closed loop of active, the active inside the NWell by 0.24 um, every contact on the tap and the VDD label. DRC is left to signoff.
+
+`orach-tiles margins build/gds/nwell_ring.gds` at commit c910999 (doc/rule_margins.md) finds no N+ Activ outside the NWell, so LU.b is not applicable, and no wide Metal1 line with a neighbour in reach.

@@ -47,7 +47,7 @@ Exit code 2 takes precedence over 1 when several files are checked.
 
 ## Margins of the built cells
 
-The figures come from `orach-tiles margins build/gds/CELL.gds` for each cell (through `make margins`) at commit c910999, on cells built by `make gds` at that commit. Distances and margins are in um, and points in the cell's frame.
+The figures come from `orach-tiles margins build/gds/CELL.gds` for each cell (through `make margins`), on cells built by `make gds`: the first seven at commit c910999, and rppd_string and cmim_array at commit 357d97a, where the first seven are drawn as before. Distances and margins are in um, and points in the cell's frame.
 
 | cell | LU.b largest distance | LU.b margin | at | least wide-metal margin | rule and layer | at |
 |---|---|---|---|---|---|---|
@@ -58,8 +58,10 @@ The figures come from `orach-tiles margins build/gds/CELL.gds` for each cell (th
 | pmos_mirror | not applicable (no N+ Activ) | | | 0.260 | Mn.e, Metal3 | (63.730, 7.490) |
 | nmos_diffpair | 15.640 | 4.360 | (0.000, 11.999) | 0.260 | Mn.e, Metal3 | (-29.860, 12.820) |
 | pmos_diffpair | not applicable (no N+ Activ) | | | 0.260 | Mn.e, Metal3 | (-22.360, 7.820) |
+| rppd_string | not applicable (no N+ Activ) | | | 0.000 | Mn.e, Metal3 | (0.565, 59.220) |
+| cmim_array | not applicable (no N+ Activ) | | | 0.000 | Mn.f, Metal5 | (-80.400, -67.000) |
 
-The least margin of each layer, from the same run, follows. Metal5 and TopMetal2 hold no shapes in any of these cells.
+The least margin of each layer, from the same runs, follows. Metal5 holds shapes only in cmim_array, where its least margin is 0.000 um (Mn.f). TopMetal2 holds shapes only in cmim_array, and none of them is wider than 5 um.
 
 | cell | Metal1 | Metal2 | Metal3 | Metal4 |
 |---|---|---|---|---|
@@ -70,5 +72,7 @@ The least margin of each layer, from the same run, follows. Metal5 and TopMetal2
 | pmos_mirror | 0.785 (M1.e) | none in reach | 0.260 (Mn.e) | no shapes |
 | nmos_diffpair | 3.055 (M1.e) | none in reach | 0.260 (Mn.e) | no shapes |
 | pmos_diffpair | 3.055 (M1.e) | none in reach | 0.260 (Mn.e) | no shapes |
+| rppd_string | 1.660 (M1.e) | 2.650 (Mn.e) | 0.000 (Mn.e) | no shapes |
+| cmim_array | none in reach | none in reach | 0.360 (Mn.e) | 0.760 (Mn.e) |
 
-The N+ rows of nmos_mirror are tied only by the ring around the array, and the middle row lies 19.465 um from its top and bottom sides, so a taller mirror needs a tie inside the array. Every 0.260 um wide-metal margin is the 0.5 um space between two 0.5 um wide straps.
+The N+ rows of nmos_mirror are tied only by the ring around the array, and the middle row lies 19.465 um from its top and bottom sides, so a taller mirror needs a tie inside the array. Every 0.260 um wide-metal margin is the 0.5 um space between two 0.5 um wide straps. The two zero margins are drawn at the rule's value: rppd_string's Metal3 tracks, 0.7 um wide, stand at Mn.e, and cmim_array's Metal5 bottom plates, 26.2 um wide, at Mn.f.
