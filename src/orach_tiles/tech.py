@@ -1,5 +1,7 @@
 """IHP SG13G2 layers and the drawing rules that the generators use (lengths in um)."""
 
+import math
+
 import klayout.db as db
 
 DBU = 0.001
@@ -99,6 +101,16 @@ RULES = {
 
 def layer(layout, name):
     return layout.layer(*LAYERS[name])
+
+
+def snap(value):
+    """The nearest point of the manufacturing grid, in um."""
+    return round(value / GRID) * GRID
+
+
+def snap_up(value):
+    """The next point of the manufacturing grid at or above value, in um."""
+    return math.ceil(value / GRID - 1e-6) * GRID
 
 
 def units(value):

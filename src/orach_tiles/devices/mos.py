@@ -1,12 +1,11 @@
 """sg13_hv_nmos and sg13_hv_pmos drawn from the layout rules: rows of fingers on a common diffusion."""
 
-import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from ..draw import contacts_along, ensure_layers, label, rect, via, via_stack
-from ..tech import DBU, GRID, RULES
+from ..tech import DBU, GRID, RULES, snap, snap_up
 from .taps import NTAP_WIDTH, TAP_WIDTH, ntap_ring, ptap_ring
 
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
@@ -40,14 +39,6 @@ STRAP_PITCH = 1.0
 STRAP_GAP = 0.8
 STRAP_OVERHANG = 0.3
 LABEL_LENGTH = 1.0
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def snap_up(value):
-    return math.ceil(value / GRID - 1e-6) * GRID
 
 
 @dataclass

@@ -1,12 +1,11 @@
 """rppd unit segments drawn from the layout rules: a p+ GatPoly bar, salicide blocked over its body."""
 
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from ..draw import array_side, contacts_along, label, rect, via_array
-from ..tech import GRID, RULES
+from ..tech import RULES, snap, snap_up
 from .taps import TAP_WIDTH, ptap_ring
 
 # head beyond each end of the body: Rppd.c to the contact row, the contact, then Cnt.d of poly
@@ -25,14 +24,6 @@ HEAD_METAL_INSIDE = RULES["M1.c1"]
 # implant and marks around the poly; EXTBlock is drawn as wide as the SalBlock overhang
 IMPLANT = RULES["Rppd.b"]
 BLOCK = max(RULES["Rppd.d"], RULES["Sal.c"])
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def snap_up(value):
-    return math.ceil(value / GRID - 1e-6) * GRID
 
 
 @dataclass
