@@ -144,7 +144,7 @@ benches/passive_terms.sp draws two devices of each size 1000 times (setseed 1, r
 | cap_cmim 25 x 25 um | 0.0402 % | 1.00 %·um | 0.040 % |
 | cap_cmim 10 x 10 um | 0.101 % | 1.01 %·um | 0.100 % |
 
-The card column is the kit's mismatch card by hand. For rppd it is √(smm_rsh² / (w·l) + (smm_w/w)² / l + (smm_l/l)² / w) with smm_rsh = 1.5 %·um and smm_w = smm_l = 0.01 um, so the width term adds to the area term on narrow segments. For cap_cmim it is 1 %·um over √(w·l). The error budget of the front end takes 1.57 %·um for an rppd unit of the string's width, and the modulator takes 1.00 %·um for cap_cmim. tests/test_passive_terms.py runs 300 draws of the same deck and holds each σ to the card within 15 %.
+The card column is the σ that the kit's mismatch card gives for each size (rppd_sigma_pct and cmim_sigma_pct in tests/test_passive_terms.py). For rppd it is √(smm_rsh² / (w·l) + (smm_w/w)² / l + (smm_l/l)² / w) with smm_rsh = 1.5 %·um and smm_w = smm_l = 0.01 um, so the width term adds to the area term on narrow segments. For cap_cmim it is 1 %·um over √(w·l). The error budget of the front end takes 1.57 %·um for an rppd unit of the string's width, and the modulator takes 1.00 %·um for cap_cmim. tests/test_passive_terms.py runs 300 draws of the same deck and holds each σ to the card within 15 %.
 
 ## Second opinions
 
