@@ -161,6 +161,10 @@ From `orach-tiles margins build/gds/CELL.gds` (doc/rule_margins.md describes the
 
 Both cells pass the kit's DRC in signoff. The two zero margins are spacings that are drawn at the rule's value.
 
+## Planted faults
+
+Two faults of signoff/tiles.toml guard the dummies of these cells. string_end_dummy_deleted leaves out the dummy segment at the east end of the string's lower row, and the matching check must report 0 end dummies there. cmim_ring_dummy_deleted leaves out the array's south-west corner unit, and the matching check must count 23 ring dummies against the table's 24. Both patches are in tests/faults, and `signoff run signoff/tiles.toml --only faults` found both caught.
+
 ## Limits and doubts
 
 The string bench holds the string at the front end's VPTAT of 1.16 V, and the card's voltage terms move a unit by less than 0.05 % there. The gain of the front end at other levels of VPTAT was not measured.
