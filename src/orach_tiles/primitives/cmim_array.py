@@ -216,6 +216,7 @@ class CapacitorArray:
         cell.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
         return cell
 
+
 # largest number of orbits searched whole; a larger core is dealt pair by pair
 SEARCHED = 12
 
