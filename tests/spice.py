@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -30,3 +31,10 @@ def simulate(deck_text, folder):
     if not figures:
         raise RuntimeError(f"ngspice printed no figure:\n{log[-2000:]}")
     return figures
+
+
+def agrees(measured, expected, tolerance):
+    """Whether a measured figure lies within a relative tolerance of the expected one."""
+    if not (math.isfinite(measured) and math.isfinite(expected)) or expected <= 0:
+        raise ValueError(f"cannot compare {measured} with {expected}")
+    return abs(measured / expected - 1) <= tolerance

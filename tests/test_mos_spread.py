@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from spice import simulate
+from spice import agrees, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
@@ -68,12 +68,6 @@ def mirror_ratio_sigma(terms, width, length, idgm_mv, ratio):
 def pair_offset_sigma(terms, width, length, idgm_mv, units):
     sigma_vt, sigma_beta = unit_sigmas(terms, width, length)
     return math.sqrt(2 / units) * math.hypot(sigma_vt, idgm_mv * sigma_beta / 100)
-
-
-def agrees(measured, expected, tolerance=TOLERANCE):
-    if not (math.isfinite(measured) and math.isfinite(expected)) or expected <= 0:
-        raise ValueError(f"cannot compare {measured} with {expected}")
-    return abs(measured / expected - 1) <= tolerance
 
 
 def netlist(cell, folder):
@@ -152,7 +146,7 @@ def test_nmos_mirror_spread_matches_pelgrom(card, tmp_path):
     assert figures["samples"] == SAMPLES, figures
 
     expected = mirror_ratio_sigma(card["nmos"], 8, 30, figures["idgm_mv"], MIRROR_RATIO)
-    assert agrees(figures["sigma"], expected), (figures, expected)
+    assert agrees(figures["sigma"], expected, TOLERANCE), (figures, expected)
 
 
 def test_pmos_pair_spread_matches_pelgrom(card, tmp_path):
@@ -161,7 +155,7 @@ def test_pmos_pair_spread_matches_pelgrom(card, tmp_path):
     assert figures["samples"] == SAMPLES, figures
 
     expected = pair_offset_sigma(card["pmos"], 14, 3.5, figures["idgm_mv"], PAIR_UNITS)
-    assert agrees(figures["sigma"], expected), (figures, expected)
+    assert agrees(figures["sigma"], expected, TOLERANCE), (figures, expected)
 
 
 def test_device_terms_match_card(card, tmp_path):
@@ -175,25 +169,25 @@ def test_device_terms_match_card(card, tmp_path):
         terms = card[polarity]
         for side in (4, 10):
             sigma_vt, sigma_beta = unit_sigmas(terms, side, side)
-            assert agrees(figures[f"avt_{prefix}{side}_mv_um"], sigma_vt * side), (polarity, side)
-            assert agrees(figures[f"abeta_{prefix}{side}_pct_um"], sigma_beta * side), (polarity, side)
+            assert agrees(figures[f"avt_{prefix}{side}_mv_um"], sigma_vt * side, TOLERANCE), (polarity, side)
+            assert agrees(figures[f"abeta_{prefix}{side}_pct_um"], sigma_beta * side, TOLERANCE), (polarity, side)
 
 
 # cases of the comparison and of the card reader
 
 def test_agreement_limit_both_sides():
-    assert agrees(1.29, 1.0)
-    assert not agrees(1.31, 1.0)
-    assert agrees(0.71, 1.0)
-    assert not agrees(0.69, 1.0)
-    assert not agrees(2.0, 1.0)
-    assert not agrees(0.5, 1.0)
+    assert agrees(1.29, 1.0, TOLERANCE)
+    assert not agrees(1.31, 1.0, TOLERANCE)
+    assert agrees(0.71, 1.0, TOLERANCE)
+    assert not agrees(0.69, 1.0, TOLERANCE)
+    assert not agrees(2.0, 1.0, TOLERANCE)
+    assert not agrees(0.5, 1.0, TOLERANCE)
 
 
 def test_agreement_refuses_nonsense():
     for measured, expected in ((float("nan"), 1.0), (1.0, 0.0), (1.0, float("inf"))):
         with pytest.raises(ValueError):
-            agrees(measured, expected)
+            agrees(measured, expected, TOLERANCE)
 
 
 def test_pelgrom_scales_with_area():

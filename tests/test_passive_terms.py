@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from spice import simulate
+from spice import agrees, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -37,12 +37,6 @@ def cmim_sigma_pct(terms, side):
     return terms["cmim"] / side
 
 
-def agrees(measured, expected):
-    if not (math.isfinite(measured) and math.isfinite(expected)) or expected <= 0:
-        raise ValueError(f"cannot compare {measured} with {expected}")
-    return abs(measured / expected - 1) <= AGREEMENT
-
-
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
     deck = (ROOT / "benches" / "passive_terms.sp").read_text()
@@ -54,14 +48,14 @@ def figures(tmp_path_factory):
 def test_rppd_terms_match_card(figures):
     terms = mismatch_card()
     assert figures["samples"] == SAMPLES
-    assert agrees(figures["sigma_r24_pct"], rppd_sigma_pct(terms, 3, 24))
-    assert agrees(figures["sigma_r8_pct"], rppd_sigma_pct(terms, 1, 8))
+    assert agrees(figures["sigma_r24_pct"], rppd_sigma_pct(terms, 3, 24), AGREEMENT)
+    assert agrees(figures["sigma_r8_pct"], rppd_sigma_pct(terms, 1, 8), AGREEMENT)
 
 
 def test_cmim_terms_match_card(figures):
     terms = mismatch_card()
-    assert agrees(figures["sigma_c25_pct"], cmim_sigma_pct(terms, 25))
-    assert agrees(figures["sigma_c10_pct"], cmim_sigma_pct(terms, 10))
+    assert agrees(figures["sigma_c25_pct"], cmim_sigma_pct(terms, 25), AGREEMENT)
+    assert agrees(figures["sigma_c10_pct"], cmim_sigma_pct(terms, 10), AGREEMENT)
 
 
 def test_unit_values_are_the_kit_figures(figures):
@@ -71,18 +65,12 @@ def test_unit_values_are_the_kit_figures(figures):
 
 
 def test_agreement_limit_both_sides():
-    assert agrees(1.14, 1.0)
-    assert not agrees(1.16, 1.0)
-    assert agrees(0.86, 1.0)
-    assert not agrees(0.84, 1.0)
-    assert not agrees(2.0, 1.0)
-    assert not agrees(0.5, 1.0)
-
-
-def test_agreement_refuses_nonsense():
-    for measured, expected in ((float("nan"), 1.0), (1.0, 0.0), (1.0, float("inf"))):
-        with pytest.raises(ValueError):
-            agrees(measured, expected)
+    assert agrees(1.14, 1.0, AGREEMENT)
+    assert not agrees(1.16, 1.0, AGREEMENT)
+    assert agrees(0.86, 1.0, AGREEMENT)
+    assert not agrees(0.84, 1.0, AGREEMENT)
+    assert not agrees(2.0, 1.0, AGREEMENT)
+    assert not agrees(0.5, 1.0, AGREEMENT)
 
 
 def test_sigma_falls_with_size():

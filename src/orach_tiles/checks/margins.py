@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..tech import LAYERS, RULES
-from .matching import RULE_BROKEN, UNREADABLE, Report, read
+from .matching import UNREADABLE, Report, read, run
 
 # line width and parallel run that the text of each rule sets; a pair is judged only when both are exceeded
 WIDE_LINES = {
@@ -252,14 +252,4 @@ def check_file(path):
 
 
 def main(paths):
-    code = 0
-    for path in paths:
-        report = check_file(path)
-        for line in report.lines:
-            print(line)
-        print(f"MARGINS {'FAIL' if report.failed else 'PASS'} {report.cell}")
-        if report.unreadable:
-            code = UNREADABLE
-        elif report.failed:
-            code = max(code, RULE_BROKEN)
-    return code
+    return run(paths, check_file, "MARGINS")

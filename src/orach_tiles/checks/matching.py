@@ -1114,15 +1114,20 @@ RULE_BROKEN = 1
 UNREADABLE = 2
 
 
-def main(paths, table=None):
+def run(paths, check, verdict):
+    """Prints each file's report and its verdict line; the exit code of the worst file."""
     code = 0
     for path in paths:
-        report = check_file(path, table)
+        report = check(path)
         for line in report.lines:
             print(line)
-        print(f"MATCHING {'FAIL' if report.failed else 'PASS'} {report.cell}")
+        print(f"{verdict} {'FAIL' if report.failed else 'PASS'} {report.cell}")
         if report.unreadable:
             code = UNREADABLE
         elif report.failed:
             code = max(code, RULE_BROKEN)
     return code
+
+
+def main(paths, table=None):
+    return run(paths, lambda path: check_file(path, table), "MATCHING")
