@@ -260,10 +260,10 @@ def build_mos_case(name, folder):
     # the generator plans rows of whole units only, so a row written out island by island is planned here
     planner = mos.plan_row
 
-    def plan(letters, devices, source, rail, length, fingers=2):
+    def plan(letters, devices, source, rail, length, fingers=2, stack=1):
         if any(mark in letters for mark in "|(["):
             return plan_islands(letters, length)
-        return planner(letters, devices, source, rail, length, fingers)
+        return planner(letters, devices, source, rail, length, fingers, stack)
 
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(mos, "plan_row", plan)

@@ -52,7 +52,7 @@ C {lab_pin.sym} 250 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MA1
 l=5u
 w=24u
-ng=2
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -64,7 +64,7 @@ C {lab_pin.sym} 400 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 350 0 0 0 {name=MA2
 l=5u
 w=24u
-ng=2
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -76,7 +76,7 @@ C {lab_pin.sym} 550 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MA3
 l=5u
 w=24u
-ng=2
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -88,7 +88,7 @@ C {lab_pin.sym} 700 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 650 0 0 0 {name=MA4
 l=5u
 w=24u
-ng=2
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -100,7 +100,7 @@ C {lab_pin.sym} 250 250 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=MB1
 l=5u
 w=24u
-ng=2
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -112,7 +112,7 @@ C {lab_pin.sym} 400 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 350 250 0 0 {name=MB2
 l=5u
 w=24u
-ng=2
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -124,7 +124,7 @@ C {lab_pin.sym} 550 250 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 250 0 0 {name=MB3
 l=5u
 w=24u
-ng=2
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -136,7 +136,7 @@ C {lab_pin.sym} 700 250 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 650 250 0 0 {name=MB4
 l=5u
 w=24u
-ng=2
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

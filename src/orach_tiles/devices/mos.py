@@ -33,6 +33,9 @@ TRACK_START = -DUMMY_CONTACT + PAD_HALF + RULES["M1.b"] + PAD_HALF
 # space between the outer buses or tracks of neighbouring rows
 ROW_GAP = 0.3
 
+# uncontacted diffusion between the gates of a series stack
+STACK_GAP = max(RULES["Gat.b"], RULES["Gat.b1"])
+
 # Metal3 straps that join the rows, outward from the array on both sides
 STRAP_WIDTH = 0.5
 STRAP_PITCH = 1.0
@@ -92,14 +95,18 @@ class Row:
         return [net for net in order if net in present]
 
 
-def plan_row(letters, devices, source, rail, length, fingers=2):
+def plan_row(letters, devices, source, rail, length, fingers=2, stack=1):
     """Strips and fingers of one row of units, an end dummy on each side.
 
     A unit is an even number of fingers, each pair on either side of a drain strip of its own, so
     that no drain strip is shared between devices. devices maps a unit letter to (drain net, gate
     net). The dummies share the row's diffusion when its sources are on the rail; otherwise each
-    dummy gets an island of its own on the rail.
+    dummy gets an island of its own on the rail. A finger of a stack of more than one is that many
+    gates in series on one diffusion, the dummies too, so that a long channel is made of devices
+    inside the card's fitted length.
     """
+    if stack < 1:
+        raise ValueError(f"a finger can't be a stack of {stack} gates")
     if fingers < 2 or fingers % 2:
         raise ValueError(f"a unit of {fingers} fingers can't keep its drain strips to itself; give an even number")
     if source == rail:
@@ -127,8 +134,11 @@ def plan_row(letters, devices, source, rail, length, fingers=2):
                 row.strips.append(Strip(x, x + size, net, outer))
                 x += size
             else:
-                row.fingers.append(Finger(x, x + length, net, kind == "dummy"))
-                x += length
+                for gate in range(stack):
+                    if gate:
+                        x += STACK_GAP
+                    row.fingers.append(Finger(x, x + length, net, kind == "dummy"))
+                    x += length
         row.islands.append((start, x))
     row.width = x
     return row
@@ -243,7 +253,7 @@ def _outer_strip(row, finger):
     return left[-1] if len(left) < len(right) else right[0]
 
 
-def draw_array(cell, polarity, rows, devices, source, rail, finger_width, length, fingers=2):
+def draw_array(cell, polarity, rows, devices, source, rail, finger_width, length, fingers=2, stack=1):
     """Rows of units from the bottom, each row mirrored against the one below, with Metal2 runs.
 
     Returns the drawn geometry; every net's Metal2 points are listed for the straps.
@@ -251,7 +261,7 @@ def draw_array(cell, polarity, rows, devices, source, rail, finger_width, length
     if length < LEAST_LENGTH[polarity]:
         raise ValueError(f"L = {length} um is under the least {MODELS[polarity]} length {LEAST_LENGTH[polarity]} um")
     order = list(dict.fromkeys([rail, source] + sorted({drain for drain, _ in devices.values()})))
-    plans = [plan_row(letters, devices, source, rail, length, fingers) for letters in rows]
+    plans = [plan_row(letters, devices, source, rail, length, fingers, stack) for letters in rows]
 
     # rows centred on one line; unit counts that differ by whole units keep them on the grid
     widest = max(plan.width for plan in plans)
@@ -358,10 +368,11 @@ class Matched:
     left_nets: list
     right_nets: list
     fingers: int = 2
+    stack: int = 1
 
     def draw(self, cell):
         return draw_array(cell, self.polarity, self.rows, self.devices, self.source, self.rail,
-                          self.finger_width, self.length, self.fingers)
+                          self.finger_width, self.length, self.fingers, self.stack)
 
     def footprint(self):
         """The box in um inside the ring."""

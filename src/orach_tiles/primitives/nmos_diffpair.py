@@ -9,16 +9,16 @@ PAIR = Matched(
     rows=["ABBA", "BAAB"],
     devices={"A": ("DA", "GA"), "B": ("DB", "GB")},
     source="S", rail="VSS",
-    finger_width=12.0, length=5.0,
+    finger_width=6.0, length=5.0, fingers=4,
     left_nets=["DA", "GA", "S"], right_nets=["DB", "GB", "VSS"],
 )
 
 MATCHING = {
     "devices": {
         "A": {"kind": "mos", "model": "sg13_hv_nmos", "drain": "DA", "gate": "GA", "source": "S",
-              "units": 8, "dummies": 0},
+              "units": 16, "dummies": 0},
         "B": {"kind": "mos", "model": "sg13_hv_nmos", "drain": "DB", "gate": "GB", "source": "S",
-              "units": 8, "dummies": 0},
+              "units": 16, "dummies": 0},
     },
     "rings": {"VSS": "ptap"},
     "dummy_net": "VSS",

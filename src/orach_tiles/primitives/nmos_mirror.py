@@ -1,4 +1,7 @@
-"""NMOS current mirror, one reference unit and ten output units in a common-centroid array."""
+"""NMOS current mirror, one reference unit and ten output units in a common-centroid array.
+
+Every finger is three gates of 10 um in series, because the card is fitted up to L = 10 um.
+"""
 
 from ..devices.mos import Matched
 
@@ -10,16 +13,16 @@ MIRROR = Matched(
     rows=["OO", "OO", "ORO", "OO", "OO"],
     devices={"R": ("DREF", "G"), "O": ("DOUT", "G")},
     source="VSS", rail="VSS",
-    finger_width=4.0, length=30.0,
+    finger_width=4.0, length=10.0, stack=3,
     left_nets=["DREF", "G"], right_nets=["DOUT", "VSS"],
 )
 
 MATCHING = {
     "devices": {
         "REF": {"kind": "mos", "model": "sg13_hv_nmos", "drain": "DREF", "gate": "G", "source": "VSS",
-                "units": 2, "dummies": 0},
+                "stack": 3, "units": 2, "dummies": 0},
         "OUT": {"kind": "mos", "model": "sg13_hv_nmos", "drain": "DOUT", "gate": "G", "source": "VSS",
-                "units": 20, "dummies": 0},
+                "stack": 3, "units": 20, "dummies": 0},
     },
     "rings": {"VSS": "ptap"},
     "dummy_net": "VSS",
