@@ -59,7 +59,7 @@ matching: gds
 margins: gds
 	$(BIN)/orach-tiles margins $(GDS)
 
-# every configuration runs whole, then the pending list and the last line of each run are printed
+# every configuration runs whole; then each verdict with the pending rows of its configuration, and a count of the rest
 signoff: gds netlists
 	@mkdir -p $(RUNS); status=0; \
 	for config in $(CONFIGS); do \
@@ -68,12 +68,17 @@ signoff: gds netlists
 	    { signoff run $$config 2>&1 || echo $$? > $$run.failed; } | tee $$run.log; \
 	    [ ! -e $$run.failed ] || status=1; \
 	done; \
-	echo "open items (signoff/pending):"; cat signoff/pending; \
-	echo "sign-off verdicts:"; \
+	echo "sign-off verdicts:"; names=; \
 	for config in $(CONFIGS); do \
-	    run=$(RUNS)/$$(basename $$config .toml); \
-	    verdict=$$(tail -n 1 $$run.log); echo "$$config: $${verdict:-signoff run printed nothing}"; \
+	    name=$$(basename $$config .toml); names="$$names $$name"; \
+	    verdict=$$(tail -n 1 $(RUNS)/$$name.log); echo "$$config: $${verdict:-signoff run printed nothing}"; \
+	    awk -v name=$$name '$$1 ~ "^(stretch:)?" name ":" { print "    " $$0 }' signoff/pending; \
 	done; \
+	awk -v names="$$names" 'BEGIN { split(names, run, " ") } \
+	    /^[^#]/ && NF { key = $$1; sub(/^stretch:/, "", key); split(key, part, ":"); \
+	        ran = 0; for (i in run) if (part[1] == run[i]) ran = 1; if (!ran) rest++ } \
+	    END { print "signoff/pending: " rest + 0 " more rows, of configurations not run here and parts not built yet" }' \
+	    signoff/pending; \
 	exit $$status
 
 clean:
