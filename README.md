@@ -5,28 +5,42 @@ orach-tiles draws matched layout primitives for the IHP SG13G2 process and the a
 ## New machine
 
 ```
-make        # installs the package, builds every layout and netlist, runs the checks and signs off every cell
-make test   # runs the tests
+make        # installs the package, builds every layout and netlist, runs the checks and every sign-off configuration
+make test   # runs the tests alone
 ```
 
-`make` alone runs the targets setup, leaf, gds, netlists, check and signoff in that order, and check runs test, matching and margins. Each target can also be made on its own. The package is installed into .venv from PyPI (klayout and pytest). The PDK is read from $PDK_ROOT/ihp-sg13g2, with PDK_ROOT set to /opt/pdk when it is not in the environment, and KLayout, xschem, Magic, netgen and ngspice must be on the path. KLAYOUT_PATH defaults to the kit's libs.tech/klayout folder.
+Both are run from the root of the repository, because every path of the flow is relative to it. `make` alone runs the targets setup, leaf, gds, netlists, check and signoff in that order, and check runs test, matching and margins, so `make test` adds nothing to `make`. It is the short command for working on the code. Each target can also be made on its own.
 
-`make` ends with the sign-off runs. Each configuration is run whole, then signoff/pending is printed, and the last lines give the verdict of every configuration as the last line of its run, for example:
+A machine needs the following.
+
+| what | where it comes from |
+|---|---|
+| IHP SG13G2 kit | $PDK_ROOT/ihp-sg13g2, with PDK_ROOT set to /opt/pdk when it is not in the environment |
+| KLayout with its Python module, xschem, Magic, netgen, ngspice | on the path (the project's machines have them in /usr/local/bin) |
+| `signoff` | on the path (/usr/local/bin/signoff on the project's machines, installed from /opt/signoff) |
+| the locked specification | ../shared/lock beside the repository, which `signoff run` and `signoff lock` compare with the project's copies in signoff/ |
+| Python packages | klayout and pytest, installed into .venv from the Python package index by `make setup`, so the index must be reachable |
+
+Without ../shared, `signoff lock` prints LOCK N/A and exits 0, so such a run says nothing about the lock. KLAYOUT_PATH defaults to the kit's libs.tech/klayout folder.
+
+`make` ends with the sign-off runs. Each configuration under signoff/ is run whole, and then the last lines give the verdict of every configuration as the last line of its run, each followed by the rows of signoff/pending that belong to it, and one line that counts the other rows. Today `make` ends like this, because rows of the pending list are still open:
 
 ```
 sign-off verdicts:
 signoff/tiles.toml: SIGNOFF OPEN tiles (not signed off): ...
+    tiles:lvs:ptap_ring             tool: ...
+signoff/pending: 48 more rows, of configurations not run here and parts not built yet
 ```
 
-When a run fails, make adds its own error line after the verdicts. The full output of each run is kept in build/signoff-runs/CONFIG.log. CI (.ci/run) ends with the same target.
+Only SIGNOFF PASS signs a configuration off. When a run fails, make adds its own error line after these lines. The full output of each run is kept in build/signoff-runs/CONFIG.log. CI (.ci/run) prints the whole pending list and then makes the same targets.
 
-A step that cannot find the kit stops with a message that names the folder it looked in. The leaf step checks for $PDK_ROOT/ihp-sg13g2 before it calls KLayout, and the leaf script reports each KLAYOUT_PATH folder when the SG13_dev library is not loaded. The netlist script checks PDK_ROOT and the kit's xschemrc before it calls xschem, and prints the end of the xschem log when xschem fails, writes no .subckt or leaves a symbol unresolved. A target whose recipe fails is deleted, so an empty leaf or netlist never counts as built.
+The npn13G2 leaf is written by `make leaf` to build/leaf/npn13G2_unit.gds in the repository, and the generators read it from there whatever the working folder, or from the file that $ORACH_LEAF names. A step that cannot find the kit stops with a message that names the folder it looked in. The leaf step checks for $PDK_ROOT/ihp-sg13g2 before it calls KLayout, and the leaf script reports each KLAYOUT_PATH folder when the SG13_dev library is not loaded. The netlist script checks PDK_ROOT and the kit's xschemrc before it calls xschem, and prints the end of the xschem log when xschem fails, writes no .subckt or leaves a symbol unresolved. A target whose recipe fails is deleted, so an empty leaf or netlist never counts as built.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project builds. It runs the kit's DRC deck, LVS by Magic and netgen, extraction, the benches of the specification over the corners and mismatch, and the planted faults. `make signoff` runs `signoff run` on every configuration under signoff/. A cell is signed off only when the last line of its run is SIGNOFF PASS.
 
-signoff/pending lists every item that may still stand open: a figure not yet met, a stretch row with its best figure, and every cell, view, study and fault of the plan that is not built yet. A run whose only failures are on that list ends with SIGNOFF OPEN. The list is a locked file, so rows can only be dropped or narrowed, and a row may be added only when its reason starts with 'tool:', which marks a place where `signoff` itself cannot judge the design. CI prints the list after every run.
+signoff/pending lists every item that may still stand open: a figure not yet met, a stretch row with its best figure, and every cell, view, study and fault of the plan that is not built yet. A run whose only failures are on that list ends with SIGNOFF OPEN. The list is a locked file, so rows can only be dropped or narrowed, and a row may be added only when its reason starts with 'tool:', which marks a place where `signoff` itself cannot judge the design.
 
 ## Cells
 
