@@ -65,6 +65,18 @@ def mirror_ratio_sigma(terms, width, length, idgm_mv, ratio):
     return unit * math.sqrt(1 + 1 / ratio)
 
 
+def stacked_ratio_sigma(terms, finger_width, gate_length, fingers, shares, idgm_mv, ratio):
+    """A 1:ratio mirror whose unit is fingers in parallel, each a series stack of gates, one instance a gate.
+
+    A gate moves the unit current by its share of the stack's gm/ID, so the stack's error is each
+    gate's own spread weighted by its share. The current factor term is weighted alike.
+    """
+    sigma_vt, sigma_beta = unit_sigmas(terms, finger_width, gate_length)
+    weight = math.sqrt(sum(share * share for share in shares) / fingers)
+    unit = math.hypot(100 * sigma_vt * weight / idgm_mv, sigma_beta * weight)
+    return unit * math.sqrt(1 + 1 / ratio)
+
+
 def pair_offset_sigma(terms, width, length, idgm_mv, units):
     sigma_vt, sigma_beta = unit_sigmas(terms, width, length)
     return math.sqrt(2 / units) * math.hypot(sigma_vt, idgm_mv * sigma_beta / 100)
@@ -118,8 +130,7 @@ def monte_carlo(title, cell, bench, loop, folder):
 
 
 MIRROR_LOOP = """  op
-  let const.figure[index] = 100 * (i(Vout) / i(Vref) / 10 - 1)
-  let const.idgm[index] = @n.x1.xmref.nsg13_hv_nmos[ids] / @n.x1.xmref.nsg13_hv_nmos[gm]"""
+  let const.figure[index] = 100 * (i(Vout) / i(Vref) / 10 - 1)"""
 
 # two chord steps of the pair bench's search, which leave well under 1e-4 of the offset
 PAIR_LOOP = """  op
@@ -145,7 +156,11 @@ def test_nmos_mirror_spread_matches_pelgrom(card, tmp_path):
     figures = simulate(deck, tmp_path)
     assert figures["samples"] == SAMPLES, figures
 
-    expected = mirror_ratio_sigma(card["nmos"], 8, 30, figures["idgm_mv"], MIRROR_RATIO)
+    # ID/gm and the gate shares of the stacked unit, nominal
+    unit = simulate((ROOT / "benches" / "mos_units.sp").read_text(), tmp_path / "units")
+    shares = [unit[f"share_{gate}"] for gate in ("drain", "middle", "source")]
+    assert sum(shares) == pytest.approx(1, abs=0.01), shares
+    expected = stacked_ratio_sigma(card["nmos"], 4, 10, 2, shares, unit["idgm_nmirror_mv"], MIRROR_RATIO)
     assert agrees(figures["sigma"], expected, TOLERANCE), (figures, expected)
 
 
@@ -198,6 +213,21 @@ def test_pelgrom_scales_with_area():
     assert small == pytest.approx(math.sqrt(2) * math.hypot(0.7, 50 * 0.0005))
     assert mirror_ratio_sigma(terms, 10, 10, 200, 10) == pytest.approx(
         math.sqrt(1.1) * math.hypot(100 * 0.7 / 200, 0.05))
+
+
+def test_stack_weights():
+    terms = {"avt": 7.0, "abeta": 0.5, "dw": 0.0, "dl": 0.0}
+
+    # even shares over three gates are one device three times as long
+    even = stacked_ratio_sigma(terms, 10, 10, 1, [1 / 3] * 3, 200, 10)
+    assert even == pytest.approx(mirror_ratio_sigma(terms, 10, 30, 200, 10))
+
+    # one gate carrying it all is that gate alone, and two fingers halve the variance
+    assert stacked_ratio_sigma(terms, 10, 10, 1, [1, 0, 0], 200, 10) == pytest.approx(
+        mirror_ratio_sigma(terms, 10, 10, 200, 10))
+    assert stacked_ratio_sigma(terms, 10, 10, 2, [1, 0, 0], 200, 10) == pytest.approx(
+        mirror_ratio_sigma(terms, 20, 10, 200, 10))
+    assert stacked_ratio_sigma(terms, 10, 10, 1, [0.5, 0.3, 0.2], 200, 10) > even
 
 
 @pytest.fixture
