@@ -222,7 +222,10 @@ def build_cell_case(name, folder):
 
 
 def plan_islands(text, length):
-    """A row drawn as written: islands split by |, strips by net, (NET) a gate and [NET] a dummy gate."""
+    """A row drawn as written: islands split by |, strips by net, (NET) a gate and [NET] a dummy gate.
+
+    Gates written next to each other are a series stack, STACK_GAP apart on uncontacted diffusion.
+    """
     row = mos.Row()
     x = 0.0
     for number, island in enumerate(text.split("|")):
@@ -232,6 +235,8 @@ def plan_islands(text, length):
         start = x
         for index, token in enumerate(tokens):
             if token[0] in "([":
+                if index and tokens[index - 1][0] in "([":
+                    x += mos.STACK_GAP
                 row.fingers.append(mos.Finger(x, x + length, token[1:-1], token[0] == "["))
                 x += length
                 continue
@@ -255,7 +260,7 @@ def build_mos_case(name, folder):
         name=name, polarity=array["polarity"], rows=array["rows"],
         devices={letter: tuple(nets) for letter, nets in array["devices"].items()},
         source=array["source"], rail=array["rail"], finger_width=array["width"], length=array["length"],
-        left_nets=array["left"], right_nets=array["right"])
+        left_nets=array["left"], right_nets=array["right"], stack=array.get("stack", 1))
 
     # the generator plans rows of whole units only, so a row written out island by island is planned here
     planner = mos.plan_row

@@ -146,6 +146,17 @@ def test_built_mos_cell_passes(leaf, tmp_path, capsys, name):
     assert code == 0, out
 
 
+def test_built_stacked_mirror_reads_as_pmos_mirror(leaf, tmp_path, capsys):
+    code = main([str(write_cell("nmos_mirror", tmp_path))])
+    out = capsys.readouterr().out
+    for line in ["5 rows of fingers, 1 end dummy at each end",
+                 "REF active centroid (0.000, 17.560) um over 2 units, error 0.000 um",
+                 "OUT active centroid (0.000, 17.560) um over 20 units, error 0.000 um",
+                 "ring VSS is closed and contacted, and encloses 32 sites"]:
+        assert f"nmos_mirror: {line}\n" in out
+    assert code == 0, out
+
+
 MUTANTS = {
     "q1_base_slit_metal1": "FAIL Q1 unit at (5.800, 0.000): base on an unlabelled net, table states B1",
     "q1_base_slit_metal2": "FAIL Q1 unit at (5.800, 0.000): base on an unlabelled net, table states B1",
@@ -311,7 +322,7 @@ def test_mos_swapped_units_fail(case, capsys):
 
 MOS_MUTANTS = {
     "mos_wrong_gate": "FAIL A unit at (0.440, 3.740): gate on GB, table states GA",
-    "mos_end_dummy_missing": "FAIL row at y = 0.000 to 12.000 um: 0 end dummies at the west end, table states 1",
+    "mos_end_dummy_missing": "FAIL row at y = 0.000 to 6.000 um: 0 end dummies at the west end, table states 1",
     "mos_end_dummies_2": "FAIL row at y = 0.000 to 1.000 um: 2 end dummies at the west end, table states 1",
     "mos_end_dummy_on_source": "FAIL end dummy at (-1.830, 0.500) is on S, table states VSS",
     "mos_dummy_mid_row": "FAIL dummy count: 1 dummy site on S, which no device of the table owns",
@@ -346,7 +357,7 @@ def test_mos_wrong_gate_leaves_b_alone(case, capsys):
 def test_mos_missing_end_dummy_moves_only_the_array(case, capsys):
     # the devices still agree, so the blame falls on a site outside them
     code, out = check(case("mos_end_dummy_missing"), capsys)
-    assert "A active, B active agree on (0.000, 13.120) um" in out
+    assert "A active, B active agree on (0.000, 7.120) um" in out
     assert "FAIL the array centroid is off the centroid that every device agrees on" in out
     assert "FAIL A active" not in out and "FAIL B active" not in out
 
@@ -361,11 +372,57 @@ def test_mos_dummies_of_the_other_polarity_fail(case, capsys):
     ("mos_no_thick_oxide", "FAIL no shapes on ThickGateOx 44/0, needed for mos sites"),
     ("mos_table_without_model", "FAIL table entry A has model None, not one of sg13_hv_nmos, sg13_hv_pmos"),
     ("mos_table_without_end_dummies", "FAIL table lists MOS devices but no end_dummies count of zero or more"),
+    ("mos_table_stack_zero", "FAIL table entry A has stack 0, not a count of one gate or more"),
 ])
 def test_mos_input_cannot_be_judged(case, capsys, name, finding):
     code, out = check(case(name), capsys)
     assert finding in out
     assert code == 2
+
+
+# Stacked cases
+#
+# mos_stack_row is one row of A, two fingers of three gates of L = 0.5 um, 0.25 um apart (STACK_GAP), so a
+# stack is 2.0 um long. The unit island is 0.34 + 2.0 + 0.38 + 2.0 + 0.34 = 5.06 um, centred on x = 0, so
+# the stacks are centred on -1.19 and 1.19 and the end dummies, 2.68 um islands 0.21 um off, on -4.08 and 4.08.
+
+
+@pytest.mark.parametrize("name", ["mos_stack_mirror", "mos_stack_row"])
+def test_mos_stacks_pass(case, capsys, name):
+    code, out = check(case(name), capsys)
+    assert "1 end dummy at each end" in out
+    assert "FAIL" not in out
+    assert code == 0, out
+
+
+def test_mos_stack_counts_as_one_site(case, capsys):
+    code, out = check(case("mos_stack_row"), capsys)
+    assert "1 row of fingers, 1 end dummy at each end" in out
+    assert "array centroid (0.000, 0.500) um over 4 sites" in out
+    assert "A active centroid (0.000, 0.500) um over 2 units, error 0.000 um" in out
+    assert code == 0, out
+
+
+def test_mos_stacks_of_two_against_three_fail(case, capsys):
+    code, out = check(case("mos_stack_2_against_3"), capsys)
+    assert "FAIL OUT unit at (-2.445, 0.500) is a stack of 2 gates, table states 3" in out
+    assert "FAIL REF unit at (0.815, 0.500) is a stack of 2 gates, table states 3" in out
+    assert "FAIL end dummy at (-4.075, 0.500) is a stack of 2 gates, table states 3" in out
+    assert "FAIL REF unit count 0, table states 4" in out
+    assert code == 1
+
+
+@pytest.mark.parametrize("name, finding", [
+    ("mos_stack_short", "FAIL A unit at (-1.190, 0.500) is a stack of 2 gates, table states 3"),
+    ("mos_stack_long", "FAIL A unit at (1.190, 0.500) is a stack of 4 gates, table states 3"),
+    ("mos_stack_dummy_short", "FAIL end dummy at (4.080, 0.500) is a stack of 2 gates, table states 3"),
+    ("mos_stack_inner_labelled", "FAIL finger at (-1.940, 0.500) has no side on a drain net of the table: "
+                                 "west on S and east on X"),
+])
+def test_mos_stack_of_another_count_fails(case, capsys, name, finding):
+    code, out = check(case(name), capsys)
+    assert finding in out
+    assert code == 1, out
 
 
 def test_garbled_mos_file_fails(case, tmp_path, capsys):

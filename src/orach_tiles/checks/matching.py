@@ -58,6 +58,7 @@ class Site:
     size: tuple = ()
     model: str = ""
     drain_side: str = ""
+    gates: int = 1
 
     @property
     def x2(self):
@@ -330,7 +331,68 @@ def mos_sites(drawing, report):
         site.placed = True
 
     keep_usual_size(drawing, report, sites, "finger", "gate fingers", width_and_length(drawing))
+    return stacked(drawing, sites)
+
+
+def stacked(drawing, gates):
+    """The gates with every series stack merged into one site, whose outer sides are its source and drain.
+
+    Two gates are in series when the diffusion between them is a net that touches exactly their two sides
+    and carries no label. They must also share the gate net, the model and the row, and follow each other
+    along their current.
+    """
+    sides = Counter(cluster for gate in gates for side, cluster in gate.nets.items() if side != "gate")
+    placed = [gate for gate in gates if gate.placed]
+    starting = {}
+    for gate in placed:
+        low, _ = side_names(gate.axis)
+        starting[row_key(gate), gate.nets["gate"], gate.model, gate.nets[low]] = gate
+
+    following = {}
+    for gate in placed:
+        _, high = side_names(gate.axis)
+        inner = gate.nets[high]
+        if sides[inner] != 2 or drawing.name_of(inner) is not None:
+            continue
+        other = starting.get((row_key(gate), gate.nets["gate"], gate.model, inner))
+        if other is not None and along(other, other.axis) > along(gate, gate.axis):
+            following[id(gate)] = other
+
+    after = {id(other) for other in following.values()}
+    sites = []
+    for gate in gates:
+        if not gate.placed:
+            sites.append(gate)
+            continue
+        if id(gate) in after:
+            continue
+        chain = [gate]
+        while id(chain[-1]) in following:
+            chain.append(following[id(chain[-1])])
+        sites.append(merged_stack(chain))
     return sites
+
+
+def row_key(site):
+    """The axis and the two edges across it that the fingers of one row share."""
+    box = site.box
+    return (site.axis, box.bottom, box.top) if site.axis == "x" else (site.axis, box.left, box.right)
+
+
+def along(site, axis):
+    return site.box.left if axis == "x" else site.box.bottom
+
+
+def merged_stack(chain):
+    first, last = chain[0], chain[-1]
+    if len(chain) == 1:
+        return first
+    low, high = side_names(first.axis)
+    box = db.Box()
+    for gate in chain:
+        box += gate.box
+    return Site("mos", box, nets={"gate": first.nets["gate"], low: first.nets[low], high: last.nets[high]},
+                placed=True, axis=first.axis, size=first.size, model=first.model, gates=len(chain))
 
 
 def beyond_edges(drawing, layer, box):
@@ -479,6 +541,9 @@ def table_errors(table):
                 errors.append(f"table entry {name} has no {key}")
         if device.get("kind") == "mos" and device.get("model") not in MODELS:
             errors.append(f"table entry {name} has model {device.get('model')}, not one of {', '.join(MODELS)}")
+        stack = device.get("stack", 1)
+        if device.get("kind") == "mos" and (not isinstance(stack, int) or isinstance(stack, bool) or stack < 1):
+            errors.append(f"table entry {name} has stack {stack!r}, not a count of one gate or more")
         if device.get("dummies") and not device.get("dummy_net", table.get("dummy_net")):
             errors.append(f"table entry {name} owns dummies but no dummy net is named")
         net = device.get(kind.group_by)
@@ -644,11 +709,16 @@ def read_terminals(drawing, site, entry):
     readings = []
     for drain, source in (sides, sides[::-1]):
         names = {"drain": drawing.name_of(site.nets[drain]), "gate": drawing.name_of(site.nets["gate"]),
-                 "source": drawing.name_of(site.nets[source]), "model": site.model}
+                 "source": drawing.name_of(site.nets[source]), "model": site.model, "stack": site.gates}
         if names["drain"] == entry["drain"]:
             readings.append((names, drain))
     readings.sort(key=lambda reading: reading[0]["source"] != entry["source"])
     return readings[0] if readings else None
+
+
+def stated(entry, key):
+    """What a table entry states for key; a MOS finger is one gate unless the entry says otherwise."""
+    return entry.get("stack", 1) if key == "stack" else entry[key]
 
 
 def unowned(drawing, site):
@@ -762,13 +832,13 @@ def assign_sites(drawing, report, table, sites):
         if site.kind == "resistor":
             continue
         kind = KINDS[site.kind]
-        checked = kind.terminals + (("model",) if site.kind == "mos" else ())
+        checked = kind.terminals + (("model", "stack") if site.kind == "mos" else ())
         readings = []
         for name, entry in entries.items():
             reading = read_terminals(drawing, site, entry) if entry["kind"] == site.kind else None
             if reading:
                 names, side = reading
-                wrong = [terminal for terminal in checked if names[terminal] != entry[terminal]]
+                wrong = [terminal for terminal in checked if names[terminal] != stated(entry, terminal)]
                 readings.append((len(wrong), name, names, side, wrong))
         if not readings:
             report.fail(unowned(drawing, site))
@@ -777,13 +847,17 @@ def assign_sites(drawing, report, table, sites):
         # the device that the site fits best, the first in the table on a tie
         _, owner, names, side, wrong = min(readings, key=lambda reading: reading[0])
         for terminal in wrong:
-            stated = entries[owner][terminal]
+            wanted = stated(entries[owner], terminal)
             if terminal == "model":
                 report.fail(f"{owner} unit at {drawing.where(site)} is drawn as {names['model']} "
-                            f"({model_difference(names['model'], stated)}), table states {stated}")
+                            f"({model_difference(names['model'], wanted)}), table states {wanted}")
+                continue
+            if terminal == "stack":
+                report.fail(f"{owner} unit at {drawing.where(site)} is a stack of {counted(site.gates, 'gate')}, "
+                            f"table states {wanted}")
                 continue
             where = f"on {names[terminal]}" if names[terminal] else "on an unlabelled net"
-            report.fail(f"{owner} unit at {drawing.where(site)}: {terminal} {where}, table states {stated}")
+            report.fail(f"{owner} unit at {drawing.where(site)}: {terminal} {where}, table states {wanted}")
         if wrong:
             continue
         site.device = f"{owner} unit"
@@ -871,14 +945,21 @@ def check_row_ends(drawing, report, table, members, noun):
 
 
 def check_dummy_models(drawing, report, table, sites):
-    """Dummy fingers are drawn as a model that the table's devices use."""
-    models = sorted({entry["model"] for entry in table.get("devices", {}).values() if entry["kind"] == "mos"})
+    """Dummy fingers are drawn as a model and a stack that the table's devices use."""
+    entries = [entry for entry in table.get("devices", {}).values() if entry["kind"] == "mos"]
+    models = sorted({entry["model"] for entry in entries})
+    stacks = sorted({stated(entry, "stack") for entry in entries})
     for site in sites:
-        if site.kind != "mos" or not site.placed or not site.is_dummy() or site.model in models:
+        if site.kind != "mos" or not site.placed or not site.is_dummy():
             continue
         who = site.device or "dummy"
-        stated = " or ".join(models) if models else "no MOS device"
-        report.fail(f"{who} at {drawing.where(site)} is drawn as {site.model}, table states {stated}")
+        if site.model not in models:
+            wanted = " or ".join(models) if models else "no MOS device"
+            report.fail(f"{who} at {drawing.where(site)} is drawn as {site.model}, table states {wanted}")
+        if models and site.gates not in stacks:
+            wanted = " or ".join(str(stack) for stack in stacks)
+            report.fail(f"{who} at {drawing.where(site)} is a stack of {counted(site.gates, 'gate')}, "
+                        f"table states {wanted}")
 
 
 def check_mos_orientation(drawing, report, sites, devices):

@@ -19,9 +19,10 @@ A table names the matched devices of a cell, the nets of their terminals and the
 | collector, base, emitter | hbt entry | the net of each terminal |
 | drain, gate, source | mos entry | the net of each terminal |
 | model | mos entry | `sg13_hv_nmos` or `sg13_hv_pmos` |
+| stack | mos entry | gates in series in each finger site, 1 when the key is left out |
 | ends | resistor entry | the two nets at the ends of the series chain, in either order |
 | top, bottom | capacitor entry | the net of each plate |
-| units | entry | active unit sites of the device (for MOS, gate fingers, for a resistor, rppd segments) |
+| units | entry | active unit sites of the device (for MOS, finger sites, for a resistor, rppd segments) |
 | dummies | entry | dummy sites that the device owns, end and ring dummies not included |
 | dummy_net | entry or table | the net that every terminal of a dummy is tied to |
 | end_dummies | table | dummy sites at each end of every MOS or rppd row, required when any entry is MOS or a resistor |
@@ -83,6 +84,8 @@ The model of a finger is read from the layers over its channel.
 
 A channel that lies partly under one of these layers, or under pSD without NWell or the other way round, is no unit. Every finger must have the width and length that most fingers of the cell have, and a finger of any other size is no unit. When no size holds a majority, the cell fails as a whole.
 
+A finger site can be a series stack of gates on one Activ strip, as in nmos_mirror, whose fingers are three gates of L = 10 um each, because the card is fitted up to that length. Two gates are in series when the diffusion between them is a net that touches exactly their two sides and carries no label. They must also be on the same gate net, have the same model and lie in the same row. The gates of a stack are merged into one site, whose outer sides are its source and drain and whose place is the middle of the stack. The inner diffusion of a dummy stack floats, and the stack is one dummy. Every finger site of a device must hold the table's stack of gates, and every dummy a stack that one of the table's MOS devices states, for example "OUT unit at (-2.445, 0.500) is a stack of 2 gates, table states 3". A stack of another count does not count for the device.
+
 MOS sites need Activ, GatPoly, Cont and Metal1, and ThickGateOx when the table names an sg13_hv model, and pSD and NWell when it names sg13_hv_pmos. A file in which one of these holds no shape can't be judged.
 
 ### rppd
@@ -101,7 +104,7 @@ MIM sites need MIM, Metal5, Vmim and TopMetal1.
 
 A site whose terminals are all on one net is a dummy. MOS and rppd dummies at the ends of rows are end dummies (see Rows and end dummies), and MIM dummies on the outer ring of the array are ring dummies (see Ring dummies). Any other dummy counts for the device whose table entry owns dummies on that net.
 
-An HBT site that is no dummy is given to the device whose collector net it is on, and counts for that device only if its base and emitter are also on the nets that the table names. A MOS finger is given to the device whose drain net is on one of its two sides. Either side may be the drain. When the two sides are the drains of two devices, the finger goes to the one whose terminals it fits best, and to the first in the table on a tie. The finger counts for the device only if its gate and source are on the table's nets and its model is the table's. Otherwise the finding names the device, the site and the terminal, for example "Q1 unit at (0.000, 12.420): base on B2, table states B1" or "A unit at (-1.320, 0.500) is drawn as sg13_lv_nmos (no ThickGateOx over it), table states sg13_hv_nmos". Every dummy finger must also be drawn as a model that the table names. A MIM plate is given to the capacitor whose bottom net it is on, and counts only if its top is on the table's top net. Plates of two capacitors whose tops share a net therefore stay two devices. Unit and dummy counts must equal the table.
+An HBT site that is no dummy is given to the device whose collector net it is on, and counts for that device only if its base and emitter are also on the nets that the table names. A MOS finger is given to the device whose drain net is on one of its two sides. Either side may be the drain. When the two sides are the drains of two devices, the finger goes to the one whose terminals it fits best, and to the first in the table on a tie. The finger counts for the device only if its gate and source are on the table's nets and its model and stack are the table's. Otherwise the finding names the device, the site and the terminal, for example "Q1 unit at (0.000, 12.420): base on B2, table states B1" or "A unit at (-1.320, 0.500) is drawn as sg13_lv_nmos (no ThickGateOx over it), table states sg13_hv_nmos". Every dummy finger must also be drawn as a model that the table names. A MIM plate is given to the capacitor whose bottom net it is on, and counts only if its top is on the table's top net. Plates of two capacitors whose tops share a net therefore stay two devices. Unit and dummy counts must equal the table.
 
 ### Series chains
 
@@ -140,7 +143,7 @@ The table maps each ring net to its tap, ptap or ntap. A ring is the tap of that
 
 ## Test cases
 
-tests/cases holds the inputs of tests/test_matching.py. A case draws a pattern of npn leaves with labels on their terminals, draws a MOS array with the device generator (a `[mos]` table with its rows, devices, nets and finger size), draws rows of rppd segments (an `[rppd]` table, each segment written as the nets of its lower and upper head), draws a MIM array (a `[cmim]` table with a pattern of letters like the npn one), or builds a real cell. Edits are then applied to the shapes of the top cell: cuts, added boxes, shifted shapes, label edits, a flattening or a whole-cell turn. A MOS row may also be written out island by island, with `|` between islands, a bare net for a strip, `(NET)` for a gate and `[NET]` for a dummy gate, which draws arrangements that the generator's unit rows can't.
+tests/cases holds the inputs of tests/test_matching.py. A case draws a pattern of npn leaves with labels on their terminals, draws a MOS array with the device generator (a `[mos]` table with its rows, devices, nets and finger size), draws rows of rppd segments (an `[rppd]` table, each segment written as the nets of its lower and upper head), draws a MIM array (a `[cmim]` table with a pattern of letters like the npn one), or builds a real cell. Edits are then applied to the shapes of the top cell: cuts, added boxes, shifted shapes, label edits, a flattening or a whole-cell turn. A MOS row may also be written out island by island, with `|` between islands, a bare net for a strip, `(NET)` for a gate and `[NET]` for a dummy gate, which draws arrangements that the generator's unit rows can't. Gates written next to each other form a series stack on uncontacted diffusion.
 
 The centroid figures that the tests expect are worked out from the site coordinates in the tests' comments, independently of the check. For MOS this is mos_pair, with A and B in AB over BA, W = 1 um and L = 0.5 um. The one step case moves one A gate 0.02 um east and one B gate 0.02 um west, which leaves the array centroid in place and puts A 0.005 um east of it and B 0.005 um west. The two step case moves them 0.04 um and fails. The worst error cases move one gate 0.08 um and the other 0.02 um the other way, in both orders, so that the larger error (0.015 um against 0.010 um) is reported as the worst either way.
 
