@@ -101,10 +101,11 @@ def test_make_ends_with_the_signoff_verdicts(tmp_path):
     result = make(["-n", "signoff"], repo)
     assert result.returncode == 0, result.stderr
     recipe = result.stdout
-    assert recipe.index("signoff run $config") < recipe.index("cat signoff/pending")
-    last = recipe[recipe.index("cat signoff/pending"):]
+    assert recipe.index("signoff run $config") < recipe.index("sign-off verdicts:")
+    last = recipe[recipe.index("sign-off verdicts:"):]
     assert 'echo "$config: ${verdict:-signoff run printed nothing}"' in last
     assert "tail -n 1" in last
+    assert last.index("tail -n 1") < last.index("signoff/pending")
     assert last.rstrip().endswith("exit $status")
 
     # CI ends on the same target
