@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from orach_tiles.build import write_cell
-from orach_tiles.checks.matching import Drawing, Report, agreed_centre, capacitor_sites, main
+from orach_tiles.checks.matching import Drawing, Report, agreed_centre, capacitor_sites, grown_inside, main
 
 
 def check(built, capsys):
@@ -248,10 +248,47 @@ def test_agreed_centre_needs_a_strict_majority():
     assert agreed_centre([("a", (0, 0)), ("b", (10, 0))], (5, 0), 5) is None
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the ring must be contacted somewhere, not along its "
-                                       "whole length, so a side without contacts passes")
 def test_ring_side_without_contacts_fails(case, capsys):
     code, out = check(case("ring_side_uncontacted"), capsys)
+    assert "FAIL ring VSS: p+ tap at (-7.710, 12.645) is farther than 6.000 um (LU.d1) from a contact" in out
+    assert code == 1, out
+
+
+def test_reach_follows_the_tap_around_a_bend():
+    # a U of two 10 um arms 0.4 um apart: the right arm's top is 1 um from the contact straight across,
+    # but about 20 um along the tap
+    tap = db.Region(db.Box(0, 0, 1600, 600)) + db.Region(db.Box(0, 0, 600, 10600)) + db.Region(db.Box(1000, 0, 1600, 10600))
+    contact = db.Region(db.Box(220, 10220, 380, 10380))
+    far = tap - grown_inside(contact, tap.merged(), 6000, 210)
+    assert far.bbox() == db.Box(0, 0, 1600, 10600)
+    assert far.interacting(db.Region(db.Box(1200, 10400, 1400, 10500))).count() == 1
+    assert far.interacting(db.Region(db.Box(200, 5000, 400, 5100))).is_empty()
+
+
+# Uncontacted runs along the left side of each ring, between the facing edges of the contacts either side.
+# Each contact reaches 6 um along the tap (LU.d1 for p+, LU.d for n+), so a run passes up to 12 um.
+
+
+@pytest.mark.parametrize("name, rule", [
+    ("ptap_ring_run_inside", "p+ tap lies within 6.000 um (LU.d1)"),
+    ("ptap_ring_run_at_limit", "p+ tap lies within 6.000 um (LU.d1)"),
+    ("nwell_ring_run_inside", "n+ tap lies within 6.000 um (LU.d)"),
+])
+def test_ring_run_within_reach_passes(case, capsys, name, rule):
+    code, out = check(case(name), capsys)
+    assert f"every part of its {rule} of a contact" in out
+    assert code == 0, out
+
+
+@pytest.mark.parametrize("name, finding", [
+    ("ptap_ring_run_one_step_past", "FAIL ring VSS: p+ tap at (-7.710, 11.672) is farther than 6.000 um (LU.d1)"),
+    ("ptap_ring_run_outside", "FAIL ring VSS: p+ tap at (-7.710, 11.740) is farther than 6.000 um (LU.d1)"),
+    ("nwell_ring_run_one_step_past", "FAIL ring VDD: n+ tap at (-65.980, 9.587) is farther than 6.000 um (LU.d)"),
+    ("nwell_ring_run_outside", "FAIL ring VDD: n+ tap at (-65.980, 9.660) is farther than 6.000 um (LU.d)"),
+])
+def test_ring_run_past_reach_fails(case, capsys, name, finding):
+    code, out = check(case(name), capsys)
+    assert f"{finding} from a contact" in out
     assert code == 1, out
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..tech import GRID, LAYERS, METALS
+from ..tech import GRID, LAYERS, METALS, RULES
 
 # conductors from the taps up, each joined to the next through the cut between them
 TAPS = ["ptap", "ntap"]
@@ -17,6 +17,13 @@ STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 LABELLED = [*METALS, "TopMetal1", "TopMetal2"]
 TAP_WORDS = {"ptap": "p+ tap", "ntap": "n+ tap"}
+
+# how far a ring's tap may reach beyond its contacts: substrate tie (LU.d1) and NWell tie (LU.d)
+TAP_REACH = {"ptap": "LU.d1", "ntap": "LU.d"}
+
+# Contacts are grown inside the tap in steps of this size, as the kit's latch-up deck does, so that the
+# reach is measured along the tap and around its corners, never across a gap.
+REACH_STEP = 0.21
 DIRECTIONS = {(1, 0): "east", (-1, 0): "west", (0, 1): "north", (0, -1): "south"}
 SIDES = {name: step for step, name in DIRECTIONS.items()}
 
@@ -1086,6 +1093,7 @@ def check_ring(drawing, report, net_name, tap, sites):
     if shapes.is_empty():
         report.fail(f"ring {net_name}: no {word} is contacted on {net_name}")
         return
+    check_tap_reach(drawing, report, net_name, tap, shapes)
 
     marks = db.Region([site.box for site in sites])
     marks.merged_semantics = False
@@ -1109,6 +1117,31 @@ def check_ring(drawing, report, net_name, tap, sites):
     else:
         report.fail(f"ring {net_name} does not enclose the array: no loop of {word} contacted on {net_name} "
                     f"encloses every site (at most {best} of {len(sites)})")
+
+
+def grown_inside(start, bound, distance, step):
+    """start grown by distance in dbu, a step at a time, never leaving bound."""
+    grown = start & bound
+    left = distance
+    while left > 0:
+        grown = grown.sized(min(step, left)) & bound
+        left -= step
+    return grown
+
+
+def check_tap_reach(drawing, report, net_name, tap, shapes):
+    """Every part of the ring's tap lies within the reach of its rule from a contact, measured inside the tap."""
+    rule = TAP_REACH[tap]
+    reach, step = (round(value / drawing.layout.dbu) for value in (RULES[rule], REACH_STEP))
+    covered = grown_inside(drawing.conductors["Cont"], shapes, reach, step)
+    far = (shapes - covered).merged()
+    limit = drawing.um(reach)
+    for polygon in sorted(far.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
+        report.fail(f"ring {net_name}: {TAP_WORDS[tap]} at {drawing.at(polygon.bbox().center())} is farther than "
+                    f"{limit} um ({rule}) from a contact")
+    if far.is_empty():
+        report.note(f"ring {net_name}: every part of its {TAP_WORDS[tap]} lies within {limit} um ({rule}) "
+                    f"of a contact")
 
 
 # one file
