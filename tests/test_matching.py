@@ -410,6 +410,7 @@ def test_mos_dummies_of_the_other_polarity_fail(case, capsys):
     ("mos_table_without_model", "FAIL table entry A has model None, not one of sg13_hv_nmos, sg13_hv_pmos"),
     ("mos_table_without_end_dummies", "FAIL table lists MOS devices but no end_dummies count of zero or more"),
     ("mos_table_stack_zero", "FAIL table entry A has stack 0, not a count of one gate or more"),
+    ("mos_table_units_text", "FAIL table entry A has units '4', not a count of zero or more"),
 ])
 def test_mos_input_cannot_be_judged(case, capsys, name, finding):
     code, out = check(case(name), capsys)
@@ -475,11 +476,34 @@ def test_missing_mos_file_fails(tmp_path, capsys):
     assert "MATCHING FAIL absent" in capsys.readouterr().out
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the check holds centroids, not the placement pattern, so ABBA "
-                                       "over ABBA passes although A holds every end of the unit islands")
-def test_mos_rows_not_mirrored_fail(case, capsys):
-    code, out = check(case("mos_rows_not_mirrored"), capsys)
-    assert code == 1, out
+# Island ends: the unit island of mos_pair rows holds two ends, and the end dummies stand on islands of their own
+
+
+@pytest.mark.parametrize("name, finding", [
+    ("mos_rows_not_mirrored", "FAIL A holds 4 of the 4 fingers at Activ island ends and B holds 0, "
+                              "where their units are 8 and 8"),
+    ("mos_rows_not_mirrored_a_short", "FAIL A holds 0 of the 4 fingers at Activ island ends and B holds 4, "
+                                      "where their units are 8 and 8"),
+    ("mos_ends_out_of_proportion", "FAIL A holds 2 of the 4 fingers at Activ island ends and B holds 2, "
+                                   "where their units are 4 and 8"),
+])
+def test_mos_island_ends_out_of_proportion_fail(case, capsys, name, finding):
+    code, out = check(case(name), capsys)
+    assert finding in out
+    assert [line for line in out.splitlines() if ": FAIL" in line] == [f"{name}: {finding}, so their shares "
+                                                                       f"of the ends differ"]
+    assert code == 1
+
+
+@pytest.mark.parametrize("name, finding", [
+    ("mos_pair", "fingers at Activ island ends: A 2 and B 2, in proportion to their units (4 and 4)"),
+    ("mos_ends_in_proportion", "fingers at Activ island ends: A 2 and B 4, in proportion to their units (6 and 12)"),
+    ("mos_mirror_pair", "every Activ island of the MOS devices ends in a dummy finger"),
+])
+def test_mos_island_ends_in_proportion_pass(case, capsys, name, finding):
+    code, out = check(case(name), capsys)
+    assert finding in out
+    assert code == 0, out
 
 
 # rppd cases

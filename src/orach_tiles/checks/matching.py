@@ -546,6 +546,10 @@ def table_errors(table):
         for key in (*kind.terminals, "units", "dummies"):
             if key not in device:
                 errors.append(f"table entry {name} has no {key}")
+        for key in ("units", "dummies"):
+            count = device.get(key, 0)
+            if not isinstance(count, int) or isinstance(count, bool) or count < 0:
+                errors.append(f"table entry {name} has {key} {count!r}, not a count of zero or more")
         if device.get("kind") == "mos" and device.get("model") not in MODELS:
             errors.append(f"table entry {name} has model {device.get('model')}, not one of {', '.join(MODELS)}")
         stack = device.get("stack", 1)
@@ -999,6 +1003,55 @@ def check_mos_orientation(drawing, report, sites, devices):
                             f"{count[second]} to the {second}, where a matched device needs as many each way")
 
 
+def check_island_ends(drawing, report, table, sites, devices):
+    """Each MOS device holds a share of the fingers at Activ island ends equal to its share of the table's units.
+
+    A finger at the end of an island sees the edge of the diffusion on one side, and a dummy at the end
+    shields it, so only an active finger that is the outermost finger of its island counts. A unit that
+    the layout lacks already fails on the count, so the shares are those of the table.
+    """
+    owners = {id(site): name for name, (active, _) in devices.items() for site in active if site.kind == "mos"}
+    units = {name: entry["units"] for name, entry in table.get("devices", {}).items()
+             if entry["kind"] == "mos" and entry["units"]}
+    if len(units) < 2:
+        return
+
+    islands = list(drawing.region("Activ").merged().each())
+    runs = {}
+    for site in sites:
+        if site.kind != "mos" or not site.axis:
+            continue
+        centre = site.box.center()
+        island = next((index for index, polygon in enumerate(islands) if polygon.inside(centre)), None)
+        runs.setdefault((island, row_key(site)), []).append(site)
+
+    ends = dict.fromkeys(units, 0)
+    for (_, (axis, *_)), run in runs.items():
+        run.sort(key=lambda site: along(site, axis))
+        for site in {id(run[0]): run[0], id(run[-1]): run[-1]}.values():
+            if id(site) in owners:
+                ends[owners[id(site)]] += 1
+
+    total = sum(ends.values())
+    names = list(units)
+    bad = False
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            if ends[first] * units[second] != ends[second] * units[first]:
+                bad = True
+                report.fail(f"{first} holds {ends[first]} of the {counted(total, 'finger')} at Activ island ends "
+                            f"and {second} holds {ends[second]}, where their units are {units[first]} and "
+                            f"{units[second]}, so their shares of the ends differ")
+    if bad:
+        return
+    if not total:
+        report.note("every Activ island of the MOS devices ends in a dummy finger")
+        return
+    held = " and ".join(f"{name} {ends[name]}" for name in names)
+    report.note(f"fingers at Activ island ends: {held}, in proportion to their units "
+                f"({' and '.join(str(units[name]) for name in names)})")
+
+
 def check_resistor_orientation(drawing, report, sites):
     """Every rppd segment carries its current the same way."""
     placed = [site for site in sites if site.kind == "resistor" and site.placed]
@@ -1214,6 +1267,7 @@ def check_file(path, table=None):
     check_dummy_models(drawing, report, table, sites)
     check_orientation(drawing, report, sites)
     check_mos_orientation(drawing, report, sites, devices)
+    check_island_ends(drawing, report, table, sites, devices)
     check_resistor_orientation(drawing, report, sites)
     check_centroids(drawing, report, sites, devices)
 

@@ -128,6 +128,14 @@ The HBT rule does not carry over to MOS, because the two fingers of a unit face 
 
 Every rppd segment must carry its current the same way as most segments. The direction of the current within a segment is not judged. MIM plates have no orientation.
 
+## Island ends
+
+A MOS finger at the end of an Activ island sees the edge of the diffusion on one side, and its stress and its implant differ from those of a finger inside the island. In each island, the outermost finger at each end is an island end when it is an active finger of a device. A dummy at the end of an island shields the finger beside it, so an island that ends in a dummy has no active finger at that end. Each MOS device must hold a share of the island ends equal to its share of the table's units, which for every two devices A and B is the integer rule
+
+ends(A) × units(B) = ends(B) × units(A)
+
+with no tolerance. A pair in ABBA over ABBA keeps both centroids on the array's, but A holds all 4 island ends and B none, so it fails with "A holds 4 of the 4 fingers at Activ island ends and B holds 0, where their units are 8 and 8". In ABB, BAB and BBA, A of 6 fingers holds 2 ends and B of 12 holds 4, which passes. In the built pairs each side holds both ends of one row (2 of 4 each), and in the mirrors every island ends in a dummy.
+
 ## Centroids
 
 | rule | limit |
@@ -158,7 +166,7 @@ The centroid figures that the tests expect are worked out from the site coordina
 
 The rppd cases are drawn by the tests themselves, because the rppd generator lives on another branch. Heads of one net in one channel between rows are joined on a Metal3 track through Metal2 stubs, nets in capitals are labelled on their tracks, and a dummy is tied along its side on Metal1. rppd_string holds R2 (P to A) and R3 (A to B) of four units each in two rows of six segments, 2 um wide, 6 um long and 3 um apart, every unit in series through unlabelled nets. Its centroid steps and worst error cases move one R2 and one R3 segment by the same amounts as the MOS gates, with four units a device. rppd_two_units is the case of the design review, R3 of two units in series, which must be one device. rppd_port_between and rppd_label_between draw the same four units, once with the middle net M named by the table (two resistors) and once with M labelled but named by no device (one resistor of four units).
 
-The ring cases remove the contacts of a stretch of the left side of ptap_ring and nwell_ring. Runs of 11.78 um (p+) and 11.79 um (n+) pass, and so does 12.000 um, at the limit. Runs of 12.005 um, one grid step past, and of 12.14 um (p+) and 12.15 um (n+) fail. The stacked MOS cases draw mos_mirror_pair with every finger and dummy a stack of three gates, then the same drawn in stacks of two against the table's three, and one row of A in stacks of three with one finger of two gates, one of four, an end dummy of two, or the diffusion inside one stack contacted and labelled.
+The ring cases remove the contacts of a stretch of the left side of ptap_ring and nwell_ring. Runs of 11.78 um (p+) and 11.79 um (n+) pass, and so does 12.000 um, at the limit. Runs of 12.005 um, one grid step past, and of 12.14 um (p+) and 12.15 um (n+) fail. The island end cases draw mos_pair in ABBA over ABBA (B short of ends) and BAAB over BAAB (A short), and with A of 4 and B of 8 fingers in ABB over BBA (2 ends each, fails) and with A of 6 and B of 12 in ABB, BAB and BBA (2 and 4 ends, passes). The stacked MOS cases draw mos_mirror_pair with every finger and dummy a stack of three gates, then the same drawn in stacks of two against the table's three, and one row of A in stacks of three with one finger of two gates, one of four, an end dummy of two, or the diffusion inside one stack contacted and labelled.
 
 The MIM cases draw 5 um plates at a 9 um pitch in a 4 x 4 array, C1 and C2 on two core sites each and twelve ring dummies. The core top plates are strapped into one summing net S on TopMetal1 and labelled on TopMetal2. The centroid steps move one C1 and one C2 plate 0.01 um and 0.02 um apart, and the worst error cases 0.16 um and 0.08 um the other way, in both orders (0.075 um against 0.045 um).
 
@@ -172,8 +180,4 @@ The rppd_string cell of the string branch (commit e5ee288), built with that bran
 
 ## Known misses
 
-| case | what passes | why |
-|---|---|---|
-| mos_rows_not_mirrored | a pair in ABBA over ABBA | the check holds centroids, not the placement pattern, and both devices keep the array's centroid, although A holds both ends of every unit island and so sees a shorter diffusion than B |
-
-Each miss stays in tests/test_matching.py as an expected failure.
+No case is a known miss at present. A case that the check judges wrongly stays in tests/test_matching.py as a strict expected failure and is listed here with what passes and why.
