@@ -199,11 +199,35 @@ def edit_cell(case, top):
             if shape.text_string == edit["text"]:
                 shape.text_string = edit["to"]
 
+    for edit in case.get("own_leaf", []):
+        own_leaf(case, top, edit)
+
     if case.get("flatten"):
         top.flatten(True)
         layout.cleanup()
     if "transform" in case:
         top.transform(db.Trans(TURNS[case["transform"]]))
+
+
+def own_leaf(case, top, edit):
+    """Gives the leaves at the edit's sites a copy of their cell of their own, its shapes on one layer lengthened.
+
+    Each shape grows at its top by edit["longer"] um, in the leaf's frame.
+    """
+    layout = top.layout()
+    pitch_x, pitch_y = case.get("pitch", npn.pitch())
+    places = {db.Point(units(column * pitch_x), units(row * pitch_y)) for column, row in edit["sites"]}
+    found = [inst for inst in top.each_inst() if db.Point(inst.trans.disp.x, inst.trans.disp.y) in places]
+    assert len(found) == len(places), f"{len(found)} leaves at the {len(places)} sites of {edit}"
+    leaf = found[0].cell
+    copy = layout.create_cell(f"{leaf.name}_own")
+    copy.copy_tree(leaf)
+    shapes = copy.shapes(layer(layout, edit["layer"]))
+    for shape in list(shapes.each()):
+        box = shape.bbox()
+        shape.box = db.Box(box.left, box.bottom, box.right, box.top + units(edit["longer"]))
+    for inst in found:
+        inst.cell_index = copy.cell_index()
 
 
 def build_cell_case(name, folder):

@@ -214,8 +214,28 @@ def test_no_facing_in_majority_fails(case, capsys):
 
 def test_flat_cell_cannot_be_judged(case, capsys):
     code, out = check(case("pair_flat"), capsys)
-    assert "FAIL the leaf cells draw 0 sizes of emitter window, not one" in out
+    assert out.splitlines() == ["hbt_pair: FAIL units are read from leaf instances, so a flattened layout can't "
+                                "be judged", "MATCHING FAIL hbt_pair"]
     assert code == 2
+
+
+@pytest.mark.parametrize("name, finding", [
+    ("own_leaf_window_long", "FAIL emitter window at (11.600, 0.050) is 0.070 x 1.000 um, not the leaf's "
+                             "0.070 x 0.900 um, so it is no unit"),
+    ("own_leaf_window_one_step", "FAIL emitter window at (11.600, 0.002) is 0.070 x 0.905 um, not the leaf's "
+                                 "0.070 x 0.900 um, so it is no unit"),
+])
+def test_leaf_copy_of_another_size_is_no_unit(case, capsys, name, finding):
+    code, out = check(case(name), capsys)
+    assert finding in out
+    assert "FAIL Q2 dummy count 8, table states 9" in out
+    assert code == 1
+
+
+def test_leaf_sizes_without_a_majority_fail(case, capsys):
+    code, out = check(case("own_leaf_window_half"), capsys)
+    assert "FAIL the leaf cells draw 2 sizes of emitter window and no size holds a majority" in out
+    assert code == 1
 
 
 @pytest.mark.parametrize("name, finding", [

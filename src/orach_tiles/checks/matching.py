@@ -190,28 +190,33 @@ def direction(origin, point):
     return DIRECTIONS[(0, 1 if dy > 0 else -1)]
 
 
-def leaf_window(drawing, report):
-    """Sorted sides of the emitter window that the leaf cells draw, or None."""
+def leaf_windows(drawing):
+    """How many emitter windows of each size (sorted sides) the leaf instances place; the top cell's own are left out."""
+    sizes = Counter()
     index = drawing.layer_index("EmWind")
-    sizes = set()
-    for cell in drawing.layout.each_cell():
-        if cell.cell_index() == drawing.top.cell_index():
-            continue
-        for shape in cell.shapes(index).each():
-            box = shape.bbox()
-            sizes.add(tuple(sorted((box.width(), box.height()))))
-    if len(sizes) != 1:
-        report.cannot_read(f"the leaf cells draw {len(sizes)} sizes of emitter window, not one, "
-                           f"so a unit can't be told by its window")
-        return None
-    return sizes.pop()
+    if index is None:
+        return sizes
+    shapes = drawing.top.begin_shapes_rec(index)
+    while not shapes.at_end():
+        if shapes.cell_index() != drawing.top.cell_index():
+            box = shapes.shape().bbox()
+            sizes[tuple(sorted((box.width(), box.height())))] += 1
+        shapes.next()
+    return sizes
 
 
 def hbt_sites(drawing, report):
-    """One site per emitter window, with its terminals found by the leaf's own C, B and E marks."""
-    unit = leaf_window(drawing, report)
-    if unit is None:
+    """One site per emitter window, with its terminals found by the leaf's own C, B and E marks.
+
+    The unit window is the size that most leaf instances draw, so a leaf copy of another size is no unit.
+    """
+    ranked = leaf_windows(drawing).most_common()
+    if not ranked:
         return []
+    if len(ranked) > 1 and ranked[0][1] == ranked[1][1]:
+        report.fail(f"the leaf cells draw {len(ranked)} sizes of emitter window and no size holds a majority")
+        return []
+    unit = ranked[0][0]
     windows = drawing.region("EmWind").merged()
     outlines = drawing.region("TRANS").merged()
     pins = drawing.region("Metal1.pin").merged()
@@ -1242,6 +1247,11 @@ def check_file(path, table=None):
     if errors:
         return report
 
+    # HBT units are told by the leaf's own window and marks, which a flattened layout no longer holds apart
+    if not drawing.region("EmWind").is_empty() and not leaf_windows(drawing):
+        report.cannot_read("units are read from leaf instances, so a flattened layout can't be judged")
+        return report
+
     drawing.trace(report)
     check_ports(drawing, report, table)
 
@@ -1260,6 +1270,8 @@ def check_file(path, table=None):
             layers += sorted({mark for model in models for mark in MODELS[model]})
         if needed_layers(drawing, report, layers, f"{name} sites"):
             sites += kind.find(drawing, report)
+    if report.unreadable:
+        return report
 
     check_rows(drawing, report, table, sites)
     check_ring_dummies(drawing, report, table, sites)

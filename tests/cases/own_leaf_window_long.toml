@@ -1,0 +1,3 @@
+# the dummy at site (2, 0) of hbt_pair placed from its own copy of the leaf, its emitter window 0.1 um longer
+cell = "hbt_pair"
+own_leaf = [{sites = [[2, 0]], layer = "EmWind", longer = 0.1}]

@@ -6,7 +6,7 @@
 |---|---|
 | 0 | every file passes |
 | 1 | a layout breaks a matching rule |
-| 2 | an input can't be judged: a missing or unreadable file, more than one top cell, a table the check can't use, a layer that the table's devices need but that holds no shape, or leaf cells that draw no single unit window |
+| 2 | an input can't be judged: a missing or unreadable file, more than one top cell, a table the check can't use, a layer that the table's devices need but that holds no shape, or emitter windows drawn without a leaf instance |
 
 ## Matching tables
 
@@ -65,7 +65,9 @@ Every net that the table names must carry a label in the top cell: each terminal
 
 ### HBT
 
-A unit site of an npn13G2 is one merged EmWind shape. It is a unit only if it is a box of exactly the size that the leaf cells of the file draw (0.07 x 0.9 um for the kit's npn13G2 with Nx = 1), so an extra EmWind box merged into a window is no unit. The window must lie alone in one TRANS box.
+A unit site of an npn13G2 is one merged EmWind shape. It is a unit only if it is a box of exactly the size that most leaf instances draw (0.07 x 0.9 um for the kit's npn13G2 with Nx = 1), so an extra EmWind box merged into a window is no unit, and neither is a leaf copy that draws a window of another size. Such a site fails with its place, as a MOS finger of another size does. When no window size holds a majority of the leaf instances, the cell fails as a whole. The window must lie alone in one TRANS box.
+
+Units are read from leaf instances, so a layout that draws EmWind but holds no leaf instance (a flattened hbt_pair, for example) can't be judged. The check prints this as the only finding and refuses the file.
 
 The terminals are found at the leaf's own marks on the TEXT layer: C on the collector pin bar, B on the base pin bar and E inside the window. The nets are probed on Metal1 at these marks, so the terminals are read in the leaf's own frame and a mirrored or turned cell is judged like the original.
 
