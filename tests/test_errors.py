@@ -256,7 +256,7 @@ def test_check_exit_codes_from_another_folder(case, tmp_path):
     for name in ("absent.gds", garbled.name):
         result = orach_tiles("check", name, cwd=tmp_path)
         assert result.returncode == 2, result.stdout + result.stderr
-        assert f"MATCHING FAIL {Path(name).stem}" in result.stdout
+        assert result.stdout.endswith(f"MATCHING REFUSED {name}\n")
 
     # an unreadable file outranks a broken rule in the same call
     result = orach_tiles("check", broken.name, "absent.gds", "--table", table, cwd=tmp_path)
@@ -270,3 +270,83 @@ def test_check_that_crashes_is_no_broken_rule(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(matching, "main", crash)
     assert cli.main(["check", str(tmp_path / "any.gds")]) == matching.UNREADABLE
     assert "stopped before a verdict" in capsys.readouterr().err
+
+
+def test_check_that_crashes_on_one_file_refuses_it_and_goes_on(leaf, tmp_path, monkeypatch, capsys):
+    good = write_cell("ptap_ring", tmp_path)
+    real = matching.check_file
+
+    def crash_on_any(path, table=None):
+        if Path(path).name == "any.gds":
+            raise KeyError("deliberate crash")
+        return real(path, table)
+
+    monkeypatch.setattr(matching, "check_file", crash_on_any)
+    assert matching.main([str(tmp_path / "any.gds"), str(good)]) == matching.UNREADABLE
+    captured = capsys.readouterr()
+    assert f"MATCHING REFUSED {tmp_path / 'any.gds'}\n" in captured.out
+    assert "MATCHING PASS ptap_ring" in captured.out
+    assert f"stopped on {tmp_path / 'any.gds'} before a verdict" in captured.err
+
+
+# refusals, named by what the path is
+
+def refusals(tmp_path):
+    empty = tmp_path / "empty.gds"
+    empty.touch()
+    folder = tmp_path / "folder"
+    folder.mkdir()
+    text = tmp_path / "text.gds"
+    text.write_text("not a layout\n")
+    return [(empty, f"{empty} is empty"), (folder, f"{folder} is a folder, not a GDS file"),
+            (tmp_path / "absent.gds", f"{tmp_path / 'absent.gds'} does not exist"),
+            (text, f"can't read {text}: it is in no layout format that KLayout reads")]
+
+
+@pytest.mark.parametrize("command, verdict", [("check", "MATCHING"), ("margins", "MARGINS")])
+def test_unreadable_paths_are_refused_by_name(tmp_path, capsys, command, verdict):
+    for path, reason in refusals(tmp_path):
+        assert cli.main([command, str(path)]) == 2
+        out = capsys.readouterr().out
+        assert out == f"{path}: REFUSED {reason}\n{verdict} REFUSED {path}\n"
+        assert "Stream has unknown format" not in out and "FAIL" not in out
+
+
+def test_unknown_table_names_the_tables(leaf, tmp_path, capsys):
+    good = write_cell("ptap_ring", tmp_path)
+    assert cli.main(["check", str(good), "--table", "nocell"]) == 2
+    out = capsys.readouterr().out
+    assert ("ptap_ring: REFUSED no matching table named nocell; the tables are cmim_array, hbt_pair, nmos_diffpair, "
+            "nmos_mirror, nwell_ring, pmos_diffpair, pmos_mirror, ptap_ring, rppd_string\n") in out
+    assert out.endswith("MATCHING REFUSED ptap_ring\n")
+
+
+def test_cell_without_a_table_names_the_tables(tmp_path, capsys):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.create_cell("stranger")
+    path = tmp_path / "stranger.gds"
+    layout.write(str(path))
+    assert cli.main(["check", str(path)]) == 2
+    out = capsys.readouterr().out
+    assert "stranger: REFUSED no matching table for cell stranger; the tables are cmim_array, " in out
+    assert out.endswith("MATCHING REFUSED stranger\n")
+
+
+@pytest.mark.parametrize("arguments, words", [
+    ([], ["COMMAND", "gds", "check", "margins", "0  every file passes", "1  a file breaks a rule",
+          "2  a file is refused", "0  every cell is written"]),
+    (["gds"], ["CELL", "(default: every cell)", "--out OUT", "(default: build/gds)", "$ORACH_LEAF",
+               "0  every cell is written", "1  a cell can't be built or written", "2  a cell name is unknown"]),
+    (["check"], ["GDS", "--table CELL", "(default: each file's top cell)", "MATCHING REFUSED",
+                 "0  every file passes", "1  a file breaks a rule", "2  a file is refused"]),
+    (["margins"], ["GDS", "LU.b", "MARGINS REFUSED", "0  every file passes", "1  a file breaks a rule",
+                   "2  a file is refused"]),
+])
+def test_help_gives_arguments_defaults_and_exit_codes(capsys, arguments, words):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(arguments + ["--help"])
+    assert stop.value.code == 0
+    out = " ".join(capsys.readouterr().out.split())
+    for word in words:
+        assert " ".join(word.split()) in out, word

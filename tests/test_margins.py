@@ -192,11 +192,10 @@ def test_absent_layers_are_no_failure(run):
 
 # inputs
 
-def test_missing_file_fails(tmp_path, capsys):
-    assert margins.main([str(tmp_path / "absent.gds")]) == margins.UNREADABLE
-    out = capsys.readouterr().out
-    assert "absent: FAIL no file" in out
-    assert "MARGINS FAIL absent" in out
+def test_missing_file_is_refused(tmp_path, capsys):
+    path = tmp_path / "absent.gds"
+    assert margins.main([str(path)]) == margins.UNREADABLE
+    assert capsys.readouterr().out == f"{path}: REFUSED {path} does not exist\nMARGINS REFUSED {path}\n"
 
 
 def test_garbled_file_fails(tmp_path, capsys):
@@ -205,8 +204,8 @@ def test_garbled_file_fails(tmp_path, capsys):
     garbled.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
     assert margins.main([str(garbled)]) == margins.UNREADABLE
     out = capsys.readouterr().out
-    assert "garbled: FAIL can't read" in out
-    assert "MARGINS FAIL garbled" in out
+    assert f"{garbled}: REFUSED can't read {garbled}: " in out
+    assert out.endswith(f"MARGINS REFUSED {garbled}\n")
 
 
 def test_two_top_cells_fail(tmp_path, capsys):

@@ -64,7 +64,8 @@ def test_leaf_substrate_rings_are_no_guard_ring(case, capsys):
 
 def test_missing_emitter_layer_fails(case, capsys):
     code, out = check(case("no_emitter_windows"), capsys)
-    assert "FAIL no shapes on EmWind 33/0" in out
+    assert "REFUSED no shapes on EmWind 33/0" in out
+    assert out.endswith("MATCHING REFUSED no_emitter_windows\n")
     assert code == 2
 
 
@@ -110,9 +111,10 @@ def test_centroids_by_hand(case, capsys):
     assert code == 1
 
 
-def test_missing_file_fails(tmp_path, capsys):
-    assert main([str(tmp_path / "absent.gds")]) == 2
-    assert "MATCHING FAIL absent" in capsys.readouterr().out
+def test_missing_file_is_refused(tmp_path, capsys):
+    path = tmp_path / "absent.gds"
+    assert main([str(path)]) == 2
+    assert capsys.readouterr().out == f"{path}: REFUSED {path} does not exist\nMATCHING REFUSED {path}\n"
 
 
 def test_garbled_file_fails(case, tmp_path, capsys):
@@ -120,7 +122,9 @@ def test_garbled_file_fails(case, tmp_path, capsys):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
     assert main([str(garbled)], table=table) == 2
-    assert "MATCHING FAIL garbled" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert f"{garbled}: REFUSED can't read {garbled}: " in out
+    assert out.endswith(f"MATCHING REFUSED {garbled}\n")
 
 
 def test_built_cells_pass(leaf, tmp_path, capsys):
@@ -214,8 +218,8 @@ def test_no_facing_in_majority_fails(case, capsys):
 
 def test_flat_cell_cannot_be_judged(case, capsys):
     code, out = check(case("pair_flat"), capsys)
-    assert out.splitlines() == ["hbt_pair: FAIL units are read from leaf instances, so a flattened layout can't "
-                                "be judged", "MATCHING FAIL hbt_pair"]
+    assert out.splitlines() == ["hbt_pair: REFUSED units are read from leaf instances, so a flattened layout "
+                                "can't be judged", "MATCHING REFUSED hbt_pair"]
     assert code == 2
 
 
@@ -239,12 +243,13 @@ def test_leaf_sizes_without_a_majority_fail(case, capsys):
 
 
 @pytest.mark.parametrize("name, finding", [
-    ("table_without_base", "FAIL table entry Q1 has no base"),
-    ("table_ring_list", "FAIL table rings must map each ring net to its tap (ptap or ntap)"),
+    ("table_without_base", "REFUSED table entry Q1 has no base"),
+    ("table_ring_list", "REFUSED table rings must map each ring net to its tap (ptap or ntap)"),
 ])
 def test_broken_table_cannot_be_judged(case, capsys, name, finding):
     code, out = check(case(name), capsys)
     assert finding in out
+    assert out.splitlines()[-1].startswith("MATCHING REFUSED ") and "MATCHING FAIL" not in out
     assert code == 2
 
 
@@ -425,16 +430,17 @@ def test_mos_dummies_of_the_other_polarity_fail(case, capsys):
 
 
 @pytest.mark.parametrize("name, finding", [
-    ("mos_no_gate_layer", "FAIL no shapes on GatPoly 5/0, needed for mos sites"),
-    ("mos_no_thick_oxide", "FAIL no shapes on ThickGateOx 44/0, needed for mos sites"),
-    ("mos_table_without_model", "FAIL table entry A has model None, not one of sg13_hv_nmos, sg13_hv_pmos"),
-    ("mos_table_without_end_dummies", "FAIL table lists MOS devices but no end_dummies count of zero or more"),
-    ("mos_table_stack_zero", "FAIL table entry A has stack 0, not a count of one gate or more"),
-    ("mos_table_units_text", "FAIL table entry A has units '4', not a count of zero or more"),
+    ("mos_no_gate_layer", "REFUSED no shapes on GatPoly 5/0, needed for mos sites"),
+    ("mos_no_thick_oxide", "REFUSED no shapes on ThickGateOx 44/0, needed for mos sites"),
+    ("mos_table_without_model", "REFUSED table entry A has model None, not one of sg13_hv_nmos, sg13_hv_pmos"),
+    ("mos_table_without_end_dummies", "REFUSED table lists MOS devices but no end_dummies count of zero or more"),
+    ("mos_table_stack_zero", "REFUSED table entry A has stack 0, not a count of one gate or more"),
+    ("mos_table_units_text", "REFUSED table entry A has units '4', not a count of zero or more"),
 ])
 def test_mos_input_cannot_be_judged(case, capsys, name, finding):
     code, out = check(case(name), capsys)
     assert finding in out
+    assert out.splitlines()[-1].startswith("MATCHING REFUSED ") and "MATCHING FAIL" not in out
     assert code == 2
 
 
@@ -488,12 +494,12 @@ def test_garbled_mos_file_fails(case, tmp_path, capsys):
     garbled = tmp_path / "garbled_mos.gds"
     garbled.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
     assert main([str(garbled)], table=table) == 2
-    assert "MATCHING FAIL garbled_mos" in capsys.readouterr().out
+    assert capsys.readouterr().out.endswith(f"MATCHING REFUSED {garbled}\n")
 
 
 def test_missing_mos_file_fails(tmp_path, capsys):
     assert main([str(tmp_path / "absent.gds")], table="nmos_diffpair") == 2
-    assert "MATCHING FAIL absent" in capsys.readouterr().out
+    assert capsys.readouterr().out.endswith(f"MATCHING REFUSED {tmp_path / 'absent.gds'}\n")
 
 
 # Island ends: the unit island of mos_pair rows holds two ends, and the end dummies stand on islands of their own
@@ -733,15 +739,16 @@ def test_cmim_mutant_fails(case, capsys, name):
 
 
 @pytest.mark.parametrize("name, finding", [
-    ("rppd_no_polyres", "FAIL no shapes on PolyRes 128/0, needed for resistor sites"),
-    ("rppd_table_three_ends", "FAIL table entry R3 has ends ['A', 'B', 'P'], not two different nets"),
-    ("rppd_table_without_end_dummies", "FAIL table lists resistors but no end_dummies count of zero or more"),
-    ("cmim_no_vmim_layer", "FAIL no shapes on Vmim 129/0, needed for capacitor sites"),
-    ("cmim_table_without_ring_dummies", "FAIL table lists capacitors but no ring_dummies count of zero or more"),
+    ("rppd_no_polyres", "REFUSED no shapes on PolyRes 128/0, needed for resistor sites"),
+    ("rppd_table_three_ends", "REFUSED table entry R3 has ends ['A', 'B', 'P'], not two different nets"),
+    ("rppd_table_without_end_dummies", "REFUSED table lists resistors but no end_dummies count of zero or more"),
+    ("cmim_no_vmim_layer", "REFUSED no shapes on Vmim 129/0, needed for capacitor sites"),
+    ("cmim_table_without_ring_dummies", "REFUSED table lists capacitors but no ring_dummies count of zero or more"),
 ])
 def test_passive_input_cannot_be_judged(case, capsys, name, finding):
     code, out = check(case(name), capsys)
     assert finding in out
+    assert out.splitlines()[-1].startswith("MATCHING REFUSED ") and "MATCHING FAIL" not in out
     assert code == 2
 
 
@@ -751,11 +758,11 @@ def test_garbled_passive_file_fails(case, tmp_path, capsys, name):
     garbled = tmp_path / f"garbled_{name}.gds"
     garbled.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
     assert main([str(garbled)], table=table) == 2
-    assert f"MATCHING FAIL garbled_{name}" in capsys.readouterr().out
+    assert capsys.readouterr().out.endswith(f"MATCHING REFUSED {garbled}\n")
 
 
 @pytest.mark.parametrize("name", ["rppd_string", "cmim_shared_top"])
 def test_missing_passive_file_fails(case, tmp_path, capsys, name):
     _, table = case(name)
     assert main([str(tmp_path / "absent.gds")], table=table) == 2
-    assert "MATCHING FAIL absent" in capsys.readouterr().out
+    assert capsys.readouterr().out.endswith(f"MATCHING REFUSED {tmp_path / 'absent.gds'}\n")

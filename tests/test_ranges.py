@@ -131,22 +131,23 @@ def test_other_devices_are_left_alone(run):
 # unreadable netlists
 
 @pytest.mark.parametrize("name, message", [
-    ("ranges_garbled_w", "FAIL line 3: XM1 sg13_hv_nmos: can't read w=8uu"),
-    ("ranges_no_l", "FAIL line 3: XM1 sg13_hv_nmos has no l"),
-    ("ranges_empty", "FAIL empty file"),
-    ("ranges_no_subckt", "FAIL no .subckt in the file"),
-    ("ranges_no_ends", "FAIL the file ends inside a .subckt"),
+    ("ranges_garbled_w", "REFUSED line 3: XM1 sg13_hv_nmos: can't read w=8uu"),
+    ("ranges_no_l", "REFUSED line 3: XM1 sg13_hv_nmos has no l"),
+    ("ranges_empty", "REFUSED empty file"),
+    ("ranges_no_subckt", "REFUSED no .subckt in the file"),
+    ("ranges_no_ends", "REFUSED the file ends inside a .subckt"),
 ])
-def test_unreadable_netlist_fails(run, name, message):
+def test_unreadable_netlist_is_refused(run, name, message):
     code, out = run(case(name))
     assert f"{case(name)}: {message}" in out
-    assert f"RANGES FAIL {case(name)}" in out
+    assert out.endswith(f"RANGES REFUSED {case(name)}\n") and "RANGES FAIL" not in out
     assert code == ranges.UNREADABLE
 
 
-def test_missing_netlist_fails(run, tmp_path):
+def test_missing_netlist_is_refused(run, tmp_path):
     code, out = run(tmp_path / "absent.spice")
-    assert f"{tmp_path / 'absent.spice'}: FAIL no such file" in out
+    assert f"{tmp_path / 'absent.spice'}: REFUSED no such file" in out
+    assert out.endswith(f"RANGES REFUSED {tmp_path / 'absent.spice'}\n")
     assert code == ranges.UNREADABLE
 
 

@@ -48,25 +48,61 @@ def _margins(arguments):
         return UNREADABLE
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="orach-tiles")
-    commands = parser.add_subparsers(dest="command", required=True)
+CHECK_EXIT = """exit codes:
+  0  every file passes
+  1  a file breaks a rule
+  2  a file is refused (it can't be read or judged), or the command line is wrong"""
 
-    gds = commands.add_parser("gds", help="write build/gds/CELL.gds")
-    gds.add_argument("cells", nargs="*")
-    gds.add_argument("--out", default="build/gds")
+GDS_EXIT = """exit codes:
+  0  every cell is written
+  1  a cell can't be built or written
+  2  a cell name is unknown, so nothing is written, or the command line is wrong"""
+
+TOP = """Matched layout primitives for the IHP SG13G2 PDK. gds writes the layout of cells,
+check and margins judge built cells. Each command's --help gives its arguments,
+defaults and exit codes."""
+
+GDS = """Writes OUT/CELL.gds for each cell named. Every name is checked before the first
+file is written. The npn13G2 leaf is read from build/leaf/npn13G2_unit.gds in
+the repository that holds the package, or from the file that $ORACH_LEAF names."""
+
+CHECK = """Matching check of each GDS file against a matching table: unit sites and their
+terminals, stacks, dummies, rows, orientation, island ends, centroids, ports and
+guard rings. Each file ends in MATCHING PASS, MATCHING FAIL or MATCHING REFUSED."""
+
+MARGINS = """Margins of each GDS file against LU.b (tie distance) and the wide-metal spaces
+M1.e, M1.f, Mn.e, Mn.f and TM2.bR. Each file ends in MARGINS PASS, MARGINS FAIL or
+MARGINS REFUSED."""
+
+
+def parser():
+    formatter = argparse.RawDescriptionHelpFormatter
+    top = argparse.ArgumentParser(prog="orach-tiles", formatter_class=formatter, description=TOP,
+                                  epilog=f"check and margins {CHECK_EXIT}\n\ngds {GDS_EXIT}")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    gds = commands.add_parser("gds", formatter_class=formatter, help="write the GDS of cells", description=GDS,
+                              epilog=GDS_EXIT)
+    gds.add_argument("cells", nargs="*", metavar="CELL", help="cell to write (default: every cell)")
+    gds.add_argument("--out", default="build/gds", metavar="OUT", help="folder to write to (default: build/gds)")
     gds.set_defaults(run=_gds)
 
-    check = commands.add_parser("check", help="matching check of a built cell")
-    check.add_argument("gds", nargs="+")
-    check.add_argument("--table", help="cell whose matching table applies (default: the GDS's top cell)")
+    check = commands.add_parser("check", formatter_class=formatter, help="matching check of built cells",
+                                description=CHECK, epilog=CHECK_EXIT)
+    check.add_argument("gds", nargs="+", metavar="GDS", help="GDS file of a built cell")
+    check.add_argument("--table", metavar="CELL",
+                       help="cell whose matching table applies to every file (default: each file's top cell)")
     check.set_defaults(run=_check)
 
-    margins = commands.add_parser("margins", help="margins of a built cell against LU.b and the wide-metal spaces")
-    margins.add_argument("gds", nargs="+")
+    margins = commands.add_parser("margins", formatter_class=formatter, help="rule margins of built cells",
+                                  description=MARGINS, epilog=CHECK_EXIT)
+    margins.add_argument("gds", nargs="+", metavar="GDS", help="GDS file of a built cell")
     margins.set_defaults(run=_margins)
+    return top
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
     return arguments.run(arguments)
 
 

@@ -2,7 +2,6 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -239,7 +238,7 @@ def check_metal(shapes, report):
 # one file
 
 def check_file(path):
-    report = Report(Path(path).stem)
+    report = Report(str(path))
     layout = read(path, report)
     if layout is None:
         return report

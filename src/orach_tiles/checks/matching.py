@@ -1,5 +1,7 @@
 """The matching check, worked from the drawn geometry of a built cell and its traced nets."""
 
+import sys
+import traceback
 from collections import Counter
 from collections.abc import Mapping
 from dataclasses import dataclass, field
@@ -50,7 +52,7 @@ class Report:
 
     def cannot_read(self, text):
         self.unreadable = True
-        self.fail(text)
+        self.lines.append(f"{self.cell}: REFUSED {text}")
 
 
 @dataclass
@@ -535,7 +537,12 @@ def load_table(table, cell, report):
     name = table or cell
     from ..primitives import CELLS
     if name not in CELLS:
-        report.cannot_read(f"no matching table for cell {name}")
+        known = ", ".join(sorted(CELLS))
+        if table:
+            report.cannot_read(f"no matching table named {name}; the tables are {known}")
+        else:
+            report.cannot_read(f"no matching table for cell {name}; the tables are {known}, "
+                               f"and --table names one")
         return None
     return CELLS[name].MATCHING
 
@@ -1206,20 +1213,39 @@ def check_tap_reach(drawing, report, net_name, tap, shapes):
 
 def read(path, report):
     path = Path(path)
+    if path.is_dir():
+        report.cannot_read(f"{path} is a folder, not a GDS file")
+        return None
+    if not path.exists():
+        report.cannot_read(f"{path} does not exist")
+        return None
     if not path.is_file():
-        report.cannot_read(f"no file {path}")
+        report.cannot_read(f"{path} is not a regular file")
+        return None
+    if path.stat().st_size == 0:
+        report.cannot_read(f"{path} is empty")
         return None
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        report.cannot_read(f"can't read {path}: {str(error).splitlines()[0]}")
+        report.cannot_read(f"can't read {path}: {reader_message(error, path)}")
         return None
     tops = layout.top_cells()
     if len(tops) != 1:
         report.cannot_read(f"{path} holds {len(tops)} top cells, not one")
         return None
     return layout
+
+
+def reader_message(error, path):
+    """KLayout's reason for a failed read, without the file and the method that it appends."""
+    text = str(error).splitlines()[0]
+    if text.startswith("Stream has unknown format"):
+        return "it is in no layout format that KLayout reads"
+    for tail in (" in Layout.read", f", in file: {path}", f": {path}"):
+        text = text.removesuffix(tail)
+    return text
 
 
 def needed_layers(drawing, report, names, purpose):
@@ -1230,7 +1256,7 @@ def needed_layers(drawing, report, names, purpose):
 
 
 def check_file(path, table=None):
-    report = Report(Path(path).stem)
+    report = Report(str(path))
     layout = read(path, report)
     if layout is None:
         return report
@@ -1295,17 +1321,29 @@ UNREADABLE = 2
 
 
 def run(paths, check, verdict):
-    """Prints each file's report and its verdict line; the exit code of the worst file."""
+    """Prints each file's report and its verdict line; the exit code of the worst file.
+
+    A check that crashes on one file refuses that file and goes on with the next, so that a crash never
+    reads as a broken rule.
+    """
     code = 0
     for path in paths:
-        report = check(path)
+        try:
+            report = check(path)
+        except Exception:
+            traceback.print_exc()
+            print(f"orach-tiles: the {verdict.lower()} check stopped on {path} before a verdict", file=sys.stderr)
+            report = Report(str(path))
+            report.cannot_read("the check stopped before a verdict (see the error output)")
         for line in report.lines:
             print(line)
-        print(f"{verdict} {'FAIL' if report.failed else 'PASS'} {report.cell}")
         if report.unreadable:
+            print(f"{verdict} REFUSED {report.cell}")
             code = UNREADABLE
-        elif report.failed:
-            code = max(code, RULE_BROKEN)
+        else:
+            print(f"{verdict} {'FAIL' if report.failed else 'PASS'} {report.cell}")
+            if report.failed:
+                code = max(code, RULE_BROKEN)
     return code
 
 

@@ -77,14 +77,14 @@ The states are those of `signoff run signoff/tiles.toml` and `orach-tiles check`
 | `orach-tiles check GDS ... [--table CELL]` | matching check: unit sites and their terminals, centroids, dummy counts, orientation, ports and guard rings (doc/matching.md) |
 | `orach-tiles margins GDS ...` | margins against LU.b (tie distance) and the wide-metal spaces M1.e, M1.f, Mn.e, Mn.f and TM2.bR (doc/rule_margins.md) |
 
-Paths are taken relative to the current folder. `orach-tiles gds` checks every cell name before it writes anything, and an unknown name stops it with exit code 2 and the list of cells. A cell that cannot be built or written stops it with exit code 1. Each GDS is written to a temporary file in the same folder and then renamed, so a failed write leaves the previous file as it was. The leaf is read from build/leaf/npn13G2_unit.gds under the current folder, or from $ORACH_LEAF.
+Paths are taken relative to the current folder. `orach-tiles gds` checks every cell name before it writes anything, and an unknown name stops it with exit code 2 and the list of cells. A cell that cannot be built or written stops it with exit code 1. Each GDS is written to a temporary file in the same folder and then renamed, so a failed write leaves the previous file as it was. The leaf is read from build/leaf/npn13G2_unit.gds in the repository that holds the package, whatever the current folder, or from $ORACH_LEAF.
 
-The matching check works from the drawn geometry and its connectivity and compares it with the matching table of the cell. It prints one line per finding and ends with MATCHING PASS or MATCHING FAIL for each file. The table is the one of the GDS's top cell unless --table names another cell.
+The matching check works from the drawn geometry and its connectivity and compares it with the matching table of the cell. It prints one line per finding and ends with MATCHING PASS, MATCHING FAIL or MATCHING REFUSED for each file; `orach-tiles margins` ends each file with MARGINS PASS, MARGINS FAIL or MARGINS REFUSED. Each command's --help gives its arguments, defaults and exit codes. The table is the one of the GDS's top cell unless --table names another cell.
 
 | exit code | meaning |
 |---|---|
 | 0 | every file passes |
 | 1 | a file breaks a matching rule |
-| 2 | a file cannot be read (missing, garbled, not one top cell) or the check stopped before a verdict |
+| 2 | a file is refused: missing, a folder, empty, garbled, not one top cell, no usable table (an unknown --table lists the tables), or the check stopped on it before a verdict |
 
 Exit code 2 takes precedence over 1 when several files are checked.

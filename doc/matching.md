@@ -1,12 +1,14 @@
 # Matching check
 
-`orach-tiles check GDS ...` reads a built cell, traces its nets from the drawn shapes, and compares what it finds with the matching table of the cell (the MATCHING dictionary of its primitive, or `--table CELL`). It never reads the generator's own lists, so a patch that removes or moves a shape is seen. Each finding is printed as one line, and each file ends with MATCHING PASS or MATCHING FAIL.
+`orach-tiles check GDS ...` reads a built cell, traces its nets from the drawn shapes, and compares what it finds with the matching table of the cell (the MATCHING dictionary of its primitive, or `--table CELL`). It never reads the generator's own lists, so a patch that removes or moves a shape is seen. Each finding is printed as one line, and each file ends with MATCHING PASS, MATCHING FAIL or MATCHING REFUSED. A file is refused when it can't be judged: the path is missing, a folder or an empty file (each named as such), KLayout can't read it, it holds more than one top cell, its table is unknown or unusable, a needed layer holds no shape, it holds no leaf instance, or the check stopped on it before a verdict. A refusal is printed as "CELL: REFUSED reason", never as a broken rule, and an unknown --table lists the tables there are. `orach-tiles check --help` gives the arguments, their defaults and these exit codes.
 
 | exit code | meaning |
 |---|---|
 | 0 | every file passes |
 | 1 | a layout breaks a matching rule |
-| 2 | an input can't be judged: a missing or unreadable file, more than one top cell, a table the check can't use, a layer that the table's devices need but that holds no shape, or emitter windows drawn without a leaf instance |
+| 2 | a file is refused (it can't be judged), or the command line is wrong |
+
+Exit code 2 takes precedence over 1 when several files are checked, and a file that crashes the check is refused while the others are still judged.
 
 ## Matching tables
 
@@ -174,11 +176,9 @@ The MIM cases draw 5 um plates at a 9 um pitch in a 4 x 4 array, C1 and C2 on tw
 
 ## Built cells
 
-`orach-tiles check build/gds/*.gds` on the cells built from main after the MOS part was merged gives MATCHING PASS for all seven cells, with a worst centroid error of 0.000 um in every matched cell. The rings alone pass with their enclosure not judged, since they hold no site.
+`orach-tiles check build/gds/*.gds` on the nine cells built by `make gds` at commit f805274 (the matching branch, whose cells are drawn as at f29cde2 on main) gives MATCHING PASS for all nine, with exit code 0 and a worst centroid error of 0.000 um in each of the seven matched cells. The rings alone pass with their enclosure not judged, since they hold no site, and every ring, alone or around a cell, has every part of its tap within 6 um of a contact.
 
 The first mirrors failed here. Their rows were stacked with the gate levels of two rows between one pair and the strip tracks of two rows between the next, and the two gaps differed (in nmos_mirror the row centres were 2.00, 7.04, 16.04, 21.08 and 29.48 um). The reference row was therefore not midway between its neighbours, and REF was 0.855 um (nmos_mirror) and 1.131 um (pmos_mirror) off the array centroid in y. The generator now stacks every row at one pitch, set by the widest band, and both mirrors pass.
-
-The rppd_string cell of the string branch (commit e5ee288), built with that branch's generator and checked here with its draft table, gives MATCHING PASS: two rows of segments with one end dummy at each end, R2, R3 and R4 of 2, 4 and 54 units, and a worst centroid error of 0.000 um. No cmim_array cell existed to check.
 
 ## Known misses
 

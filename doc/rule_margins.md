@@ -35,13 +35,13 @@ A layer with no shapes, no wide line, or no neighbour within reach is reported a
 
 ## Output and exit codes
 
-Each file gives one line for LU.b, one line for each layer, a line with the least wide-metal margin over the layers, and MARGINS PASS or MARGINS FAIL. A negative margin is printed with FAIL. `make margins` runs the check on every built cell, and `make check` runs it after the tests and the matching check.
+Each file gives one line for LU.b, one line for each layer, a line with the least wide-metal margin over the layers, and MARGINS PASS or MARGINS FAIL. A file that can't be judged gives one line "CELL: REFUSED reason" (a missing path, a folder and an empty file are each named as such) and ends with MARGINS REFUSED. `orach-tiles margins --help` gives the arguments and these exit codes. A negative margin is printed with FAIL. `make margins` runs the check on every built cell, and `make check` runs it after the tests and the matching check.
 
 | exit code | meaning |
 |---|---|
 | 0 | every margin of every file is zero or positive |
 | 1 | a margin is negative, or N+ Activ has no contacted tie |
-| 2 | a file is missing, can't be read, holds more than one top cell, or the check stopped before a verdict |
+| 2 | a file is refused: it is missing, a folder or empty, can't be read, holds more than one top cell, or the check stopped on it before a verdict; or the command line is wrong |
 
 Exit code 2 takes precedence over 1 when several files are checked.
 
