@@ -3,7 +3,7 @@ Design review findings
 
 Each finding of the design reviews is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding is closed only when the part that covers it exists and runs in CI. The others name the part that will cover them and stay open.
 
-The findings come from five readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. G1 to G5 were found while the sg13_hv primitives were drawn, by the kit's DRC, the matching check and a reading of the generator. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
+The findings come from six readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. G1 to G5 were found while the sg13_hv primitives were drawn, by the kit's DRC, the matching check and a reading of the generator. V1 to V5 come from a review of main at commit 1dfd409: a reading of the kit's model files, a fresh-seed draw of 200 layout mutants over all nine cells built with the hierarchy kept, a leaf copy with one emitter window resized and a flattened hbt_pair, and Monte Carlo of every bench on seed 4242. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,33 @@ The findings come from five readings. O, L, B and S are the review of the first 
      - None here. The modulator's error budget must carry the capacitor spread, and two units of CVBE with 16 of CDVBE would lower it by √2 at 9 more units of area.
      - `signoff sim signoff/tiles.toml cmim --corner tt --samples 40` (cmim_spread, 0.0485 %)
      - open
+   * - V1
+     - nmos_mirror was drawn with L = 30 um and nmos_diffpair with fingers of 12 um, outside the L of 0.45 to 10 um and W of 0.30 to 10 um a finger for which the kit's hv MOS card states it was fitted, so both cells rested on an extrapolated model.
+     - serious
+     - nmos_mirror's fingers are stacks of three 10 um gates in series, with ID/gm of 201 mV at 2 uA, and nmos_diffpair's units four fingers of 6 um. Both binding rows read zero to the solver's precision at every corner, and the spreads were measured again (doc/mos_primitives.md). The matching check holds every finger of a device to the table's stack of gates.
+     - tests/test_ranges.py on every schematic and extracted netlist of the nine cells, with the range read from the kit's model files, and its cases on and just past each bound and unreadable netlists; the cases mos_stack_short, mos_stack_long, mos_stack_2_against_3 and mos_stack_dummy_short in tests/test_matching.py
+     - closed
+   * - V2
+     - A guard ring with the contacts of one side stripped passed the matching check, which asked only for some contacted tap on the ring's net. All 25 survivors of the mutant draw were this case (ring_side_uncontacted), in every cell.
+     - serious
+     - Every part of a ring's tap must lie within 6 um of a Cont, measured inside the tap: LU.d1 for a substrate tie and LU.d for an NWell tie, the layout rules' largest extension of a tie's Activ beyond its contact. The longest uncontacted run between two contacts of a side is then 12 um.
+     - the case ring_side_uncontacted, now failing as it should, and the cases ptap_ring_run_inside and nwell_ring_run_inside (pass), ptap_ring_run_at_limit (12.000 um, pass), and ptap_ring_run_one_step_past, nwell_ring_run_one_step_past, ptap_ring_run_outside and nwell_ring_run_outside (fail)
+     - closed
+   * - V3
+     - A pair drawn ABBA over ABBA kept both centroids on the array's, so it passed, although A held all four fingers at the Activ island ends and B none (the listed miss mos_rows_not_mirrored).
+     - moderate
+     - Each MOS device must hold a share of the island ends equal to its share of the units, ends(A) × units(B) = ends(B) × units(A), with no tolerance.
+     - the cases mos_rows_not_mirrored and mos_rows_not_mirrored_a_short (A short, then B short) and mos_ends_out_of_proportion (fail), and mos_ends_in_proportion (pass), in tests/test_matching.py
+     - closed
+   * - V4
+     - One dummy's emitter window made 0.1 um longer in its own leaf copy stopped the check with exit 2 ("the leaf cells draw 2 sizes of emitter window") instead of naming the site, and a flattened hbt_pair printed count lines such as "Q1 unit count 0, table states 10" before its refusal.
+     - minor
+     - A window of another size than most leaf instances draw is no unit and fails with its place, as a MOS finger of another size does. A layout that draws EmWind but holds no leaf instance gets one line, that units are read from leaf instances so a flattened layout can't be judged, and MATCHING REFUSED with exit 2.
+     - the cases own_leaf_window_long, own_leaf_window_one_step and own_leaf_window_half, and pair_flat, in tests/test_matching.py
+     - closed
+   * - V5
+     - On seed 4242 pmirror_spread read 0.287 % (limit 0.25 %) and cmim_spread 0.0533 % (limit 0.05 %), although the default draw met both and neither had a pending row. The pair bench printed "singular matrix" on dummies in 7 of 40 samples, and the string's nominal current (9.1933 uA) lay above all 40 mismatch samples.
+     - moderate
+     - Every spread row is reported in its datasheet over seeds 1 to 12 and 4242 with its pooled σ, and each stretch row that misses on any seed stays on signoff/pending with both figures and their runs: all seven, of which string_spread and pair_dvbe_spread miss on every seed and nmirror_spread also in its pooled σ. The singular matrix comes from the dummies' failed first solve, and without them ΔVBE moves by at most 3.1e-8 mV. The string's shift comes from the kit's rppd mismatch model, which draws each term about one standard deviation instead of zero, and a run with the draw held at 1 reproduces it. Neither bench was at fault, and neither was changed.
+     - the seed tables of doc/hbt_pair.md (Bench), doc/mos_primitives.md (Mismatch spread) and doc/passive_primitives.md (Mismatch spread), from `signoff sim signoff/tiles.toml BENCH --corner tt --samples 40 --seed N`; the stretch rows of signoff/pending, which CI prints
+     - closed, with the seven stretch rows open on signoff/pending

@@ -85,7 +85,8 @@ def test_every_finger_has_the_unit_size_in_thick_oxide(name):
     layout, cell = drawn(matched)
     gates = (region(layout, cell, "GatPoly") & region(layout, cell, "Activ")).merged()
     units = sum(len(row) for row in matched.rows)
-    assert gates.count() == matched.fingers * units + 2 * len(matched.rows)
+    # every finger and every end dummy is a stack of gates, each its own channel
+    assert gates.count() == (matched.fingers * units + 2 * len(matched.rows)) * matched.stack
     for polygon in gates.each():
         box = polygon.bbox()
         assert polygon.is_box()

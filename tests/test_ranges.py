@@ -254,3 +254,12 @@ def test_command_exit_codes(tmp_path):
     result = command(str(inside), "--models", str(garbled))
     assert "can't read the range" in result.stderr
     assert result.returncode == 2, result.stdout + result.stderr
+
+
+def test_help_gives_arguments_default_and_exit_codes():
+    result = command("--help")
+    out = " ".join(result.stdout.split())
+    for word in ["NETLIST", "--models FILE", "(default: $PDK_ROOT/", "sg13g2_moshv_parm.lib)", "RANGES REFUSED",
+                 "0 every device of every file is inside the range", "1 a device is outside it", "2 a file or"]:
+        assert word in out, word
+    assert result.returncode == 0

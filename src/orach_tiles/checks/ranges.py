@@ -303,9 +303,16 @@ def check_file(path, fitted):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m orach_tiles.checks.ranges")
-    parser.add_argument("netlists", nargs="+")
-    parser.add_argument("--models", help=f"model file (default $PDK_ROOT/{MODEL_FILE})")
+    parser = argparse.ArgumentParser(
+        prog="python -m orach_tiles.checks.ranges", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="Holds every sg13_hv device of each SPICE netlist to the L and W per finger for which the\n"
+                    "kit's hv MOS card states it was fitted. Each file ends in RANGES PASS, RANGES FAIL or\n"
+                    "RANGES REFUSED.",
+        epilog="exit codes:\n  0  every device of every file is inside the range\n  1  a device is outside it\n"
+               "  2  a file or the model file can't be read, or the command line is wrong")
+    parser.add_argument("netlists", nargs="+", metavar="NETLIST", help="schematic or extracted SPICE netlist")
+    parser.add_argument("--models", metavar="FILE",
+                        help=f"model file that states the ranges (default: $PDK_ROOT/{MODEL_FILE})")
     arguments = parser.parse_args(argv)
 
     # a crash would leave Python's exit code 1, which means a device out of range

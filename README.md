@@ -56,7 +56,7 @@ signoff/pending lists every item that may still stand open: a figure not yet met
 | rppd_string | passes | passes | passes | passes |
 | cmim_array | passes | passes | passes | passes |
 
-The states are those of `signoff run signoff/tiles.toml` and `orach-tiles check` on the current sources, and `orach-tiles margins` finds no negative margin on any cell. signoff's LVS refuses a cell whose schematic holds no device, and a guard ring has none, because the kit's ptap1 and ntap1 are wires. Both rings are therefore open in LVS on 'tool:' rows of signoff/pending, and ptap_ring is also compared in LVS inside hbt_pair.
+The states are those of `signoff run signoff/tiles.toml` and `orach-tiles check` on the current sources, and `orach-tiles margins` finds no negative margin on any cell. Every sg13_hv device of every schematic and extracted netlist lies within the L and W per finger for which the kit's hv MOS card states it was fitted (0.45 to 10 um of L for the nmos, 0.40 to 10 um for the pmos, 0.30 to 10 um of W a finger), held to the range read from the kit's model files by tests/test_ranges.py, which runs `signoff extract` itself before it reads the extracted netlists. The same check runs on any netlist as `python -m orach_tiles.checks.ranges NETLIST ...`, which ends each file with RANGES PASS, RANGES FAIL or RANGES REFUSED. signoff's LVS refuses a cell whose schematic holds no device, and a guard ring has none, because the kit's ptap1 and ntap1 are wires. Both rings are therefore open in LVS on 'tool:' rows of signoff/pending, and ptap_ring is also compared in LVS inside hbt_pair.
 
 ## Layout of the repository
 

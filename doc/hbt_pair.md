@@ -87,6 +87,10 @@ A first version of the new servo returned the whole base current. It still lost 
 
 Each σ is over 40 samples from `signoff sim signoff/tiles.toml pair --corner tt --samples 40 --seed N`. Seeds 13 to 24 of the same command gave σ from 2.359 to 3.152 mV, with no sample lost. Seed 10 also ran on the schematic (`--schematic`) and gave the same σ.
 
+The same command at commit 83644f8 repeats every σ of the table to the fourth digit, and adds seed 4242 (3.114 mV) to the 3.297 mV of the default draw (sample seeds 1 to 40, as in `signoff run`). Over seeds 1 to 12 the pooled σ, the root mean square of the twelve σ, is 2.87 ± 0.09 mV (one standard error, σ/√(2 · 468)). Every one of the 560 samples converged, and every set misses the 0.2 mV of pair_dvbe_spread, which stays on signoff/pending with these figures.
+
+On some samples the log also shows "Warning: singular matrix: check nodes q.x1.x17.qnpn13g2#emitter and q.x1.x17.qnpn13g2#base", or a single internal node (emitter, base or collector) of another dummy, before gmin stepping completes. It came in 39 of the 560 samples: 1 of the default draw, 31 of seeds 1 to 12 (1 to 6 a seed) and 7 of seed 4242. In the seven samples of seed 4242 it named a node of a dummy each time (X12 and X14 to X17) and never one of a unit of Q1 or Q2. The node names of the other seeds were not kept. It comes in the same failed first solve as the NaN message. A dummy with every terminal on VSS has no bias on its junctions, and the likely cause, which was not traced into the solver, is that an internal node of such a device then holds too small a pivot in the first Newton step. gmin stepping gives every node a conductance of its own, and the run goes on to an operating point. To show that, the 40 run folders of seed 4242 were copied, the nine dummy instance lines deleted from each copy's extracted netlist, and both versions run in plain ngspice with 11 printed digits. The dummies come last in the netlist, so the units draw the same mismatch in both. Without the dummies no sample printed the warning or went to gmin stepping, and ΔVBE differed by at most 3.1e-8 mV over the 40 samples, with the same σ of 3.114 mV. The bench is therefore not at fault and was not changed. The message can only go away with the dummies, which the extracted cell must keep.
+
 The message does not touch the figure, because the dummies carry no current. With the nine dummy instances deleted from a copy of the schematic netlist, the message and the gmin stepping both disappear, and ΔVBE at tt (hbt_typ, 27 °C, plain ngspice on the deck that tests/test_pair_bench.py builds) moves from 60.96711399436 to 60.96711399994 mV. Turning self-heating off on every instance does change the figure, by +0.014 mV, because Q2 runs 11 mK above ambient at 1 uW.
 
 ## Mismatch spread

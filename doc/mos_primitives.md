@@ -1,15 +1,21 @@
 # sg13_hv MOS primitives
 
-The MOS primitives are matched groups of thick-oxide sg13_hv transistors in equal units. nmos_mirror and pmos_mirror are 1:10 current mirrors, with one reference unit and ten output units on a common gate. nmos_diffpair and pmos_diffpair are differential pairs of four units a side on a common source. In the schematics every unit is one instance of the kit's sg13_hv_nmos or sg13_hv_pmos with two gate fingers (ng = 2), so w below is the width of both fingers together. The bulk of every unit is on the rail of its polarity, and the end dummies of the layout are not in the schematics, because signoff's LVS drops shorted dummies.
+The MOS primitives are matched groups of thick-oxide sg13_hv transistors in equal units. nmos_mirror and pmos_mirror are 1:10 current mirrors, with one reference unit and ten output units on a common gate. nmos_diffpair and pmos_diffpair are differential pairs of four units a side on a common source. The bulk of every unit is on the rail of its polarity.
 
-| cell | unit (w, l, ng) | devices | design current |
+Every device stays inside the range for which the kit's hv MOS card states that it was fitted: L of 0.45 to 10 um (sg13_hv_nmos) and 0.40 to 10 um (sg13_hv_pmos), and W of 0.30 to 10 um a finger. A longer channel is drawn as a series stack of gates and a wider unit as more fingers.
+
+| cell | unit | devices | design current |
 |---|---|---|---|
-| nmos_mirror | 8 um, 30 um, 2 | REF 1 unit, OUT 10 units | 2 uA a unit |
-| pmos_mirror | 10 um, 10 um, 2 | REF 1 unit, OUT 10 units | 2 uA a unit |
-| nmos_diffpair | 24 um, 5 um, 2 | A 4 units, B 4 units | 5 uA of tail |
-| pmos_diffpair | 14 um, 3.5 um, 2 | A 4 units, B 4 units | 5 uA of tail |
+| nmos_mirror | two fingers of W = 4 um, each a series stack of three gates of L = 10 um (8 um by 30 um of channel) | REF 1 unit, OUT 10 units | 2 uA a unit |
+| pmos_mirror | w = 10 um, l = 10 um, ng = 2 (fingers of 5 um) | REF 1 unit, OUT 10 units | 2 uA a unit |
+| nmos_diffpair | w = 24 um, l = 5 um, ng = 4 (fingers of 6 um) | A 4 units, B 4 units | 5 uA of tail |
+| pmos_diffpair | w = 14 um, l = 3.5 um, ng = 2 (fingers of 7 um) | A 4 units, B 4 units | 5 uA of tail |
+
+In the schematics of pmos_mirror and the two pairs every unit is one instance of the kit's sg13_hv_nmos or sg13_hv_pmos, so w is the width of all its fingers together. In nmos_mirror every gate of a stack is an instance of its own (w = 4 um, l = 10 um, ng = 1), three in series for each finger, so its schematic holds 66 unit instances. Its ten end dummies are in the schematic as well, as stacks of three with their gates, outer ends and bulk on VSS (30 instances), because the inner nodes of a dummy stack float and signoff's LVS keeps such a stack. The end dummies of the other three cells are shorted devices, which signoff's LVS drops, and they are not in the schematics. The nmos_mirror schematic is written by scripts/mirror_schematic.py and says so in its header.
 
 The mirror unit current is the front end's Q1 collector current. The mirror units are sized for about 200 mV of ID/gm, which the collector column's headroom needs at ss, 125 °C and 3.0 V (see Sizing).
+
+tests/test_ranges.py reads the range from the kit's model files and holds every sg13_hv instance of every schematic and extracted netlist of the nine cells to it, with L read per instance and W divided by ng. A model file or netlist line that it can't find or parse fails the test. Its cases hold a device on and just past each bound (0.001 um past it, and 0.05 um past the upper one on a finger of a two-finger device), and an empty netlist, one without .subckt, one cut off inside its .subckt, a device without l and a garbled w, each of which is refused. `python -m orach_tiles.checks.ranges build/netlist/*.spice build/extracted/*.spice` on the cells built at commit 83644f8 gives RANGES PASS for all 18 netlists: 96 instances of nmos_mirror in both, 8 and 36 of nmos_diffpair, 11 and 28 of pmos_mirror and 8 and 20 of pmos_diffpair (schematic and extracted).
 
 ## Ports
 
@@ -41,29 +47,35 @@ A mirror's ratio error is the output units' mean current error less the referenc
 
 The kit's mismatch card gives each instance σVT = Avt/√(WL) with Avt = 7 mV um (nmos) and 4.5 mV um (pmos), a mobility factor with 0.5 % um (nmos) and 0.4 % um (pmos) over √(WL), and an absolute draw of 3 nm on W and on L. The last two change the current factor by dW/W and dL/L, so σβ = √((Aβ/√(WL))² + (3 nm/W)² + (3 nm/L)²). In the schematics W is the total width of the unit, because the card draws once per instance and a unit is one instance.
 
-Magic extracts every finger as an instance of its own (w = W/2, no ng), so on the extracted cells the card draws twice per unit. A unit's σVT is the same either way. Its current factor term becomes σβ = √((Aβ/√(WL))² + 2 (3 nm/W)² + ½ (3 nm/L)²), because each finger draws its own width error on half the unit's width, while the length errors of the two fingers average. The spreads of Mismatch spread are taken on the extracted cells and are held to that form.
+Magic extracts every finger as an instance of its own (w = W/ng, no ng), so on the extracted cells the card draws once per finger. A unit's σVT is the same either way. Its current factor term becomes σβ = √((Aβ/√(WL))² + ng (3 nm/W)² + (3 nm/L)²/ng), because each finger draws its own width error on 1/ng of the unit's width, while the length errors of the fingers average. The spreads of Mismatch spread are taken on the extracted cells and are held to that form.
+
+### The stacked mirror unit
+
+An nmos mirror unit of W/L = 0.27 (for 200 mV of ID/gm at 2 uA) and 240 um² of gate (for the ratio spread) needs 30 um of channel, three times the card's longest fitted L. Each finger is therefore three gates of 10 um in series on one Activ strip, 0.25 um apart (Gat.b1), with no contact on the diffusion between them. The gates do not share the unit's gm alike. The gate at the drain sees the most drain-source voltage and the one at the source the least, so a shift of VT on one gate moves the unit current by that gate's share of gm/ID. benches/mos_units.sp finds the shares by putting 1 mV in series with one gate at a time of a diode-connected unit at 2 uA: 0.520 for the gate at the drain, 0.269 for the middle one and 0.212 for the gate at the source. The unit's σVT is then σVT of one gate times √(Σ share² / 2) for its two fingers, 1.107 mV × 0.4405 = 0.488 mV, and its current factor term is weighted alike. A single gate of 30 um with the same area would give 0.452 mV, so the stack costs √(3 Σ share²) = 1.079 in σVT, 7.9 % more. Schematic and extracted netlists both hold one instance a gate, so the two forms agree for this cell.
 
 ID/gm and VGS at the design currents come from benches/mos_units.sp (tt, 27 °C), run as `ngspice -b benches/mos_units.sp` in a folder that holds the kit's .spiceinit. The pair units are biased as in the pair benches, with a quarter of a side's 2.5 uA and the source at the voltage that the bench finds.
 
 | unit | VGS or VSG at tt, 27 °C | ID/gm at tt, 27 °C | VGS or VSG at ss, 125 °C |
 |---|---|---|---|
-| nmos_mirror, 2 uA | 0.988 V | 205.9 mV | 1.019 V |
+| nmos_mirror, 2 uA | 0.983 V | 201.0 mV | 1.016 V |
 | pmos_mirror, 2 uA | 1.039 V | 199.8 mV | 1.044 V |
-| nmos_diffpair, 0.625 uA | 0.804 V | 47.1 mV | |
+| nmos_diffpair, 0.625 uA | 0.804 V | 47.3 mV | |
 | pmos_diffpair, 0.625 uA | 1.127 V | 70.7 mV | |
 
-The ss, 125 °C column comes from `signoff sim signoff/tiles.toml nmirror pmirror --corner ss --at temp=-40,27,125 --samples 0` on the extracted cells (vdref_v and vsg_v). The pmos mirror unit stays under the 1.06 V that the collector column allows there (see Limits and doubts for the colder points of the same run).
+The ss, 125 °C column comes from `signoff sim signoff/tiles.toml nmirror pmirror --corner ss --at temp=-40,27,125 --samples 0` on the extracted cells (vdref_v and vsg_v). The nmos mirror unit reads 1.055 V at −40 °C, 1.038 V at 27 °C and 1.016 V at 125 °C there, and the pmos unit stays under the 1.06 V that the collector column allows at 125 °C (see Limits and doubts for the colder points of the same run).
 
 The pair units run in moderate inversion with their bulk on the rail, so the pmos pair's VSG of 1.127 V includes about 1 V of reverse body bias.
 
 | cell | σVT a unit | σβ a unit, schematic | σβ a unit, extracted | predicted σ, schematic | predicted σ, extracted |
 |---|---|---|---|---|---|
-| nmos_mirror | 0.452 mV | 0.051 % | 0.063 % | 0.236 % of ratio | 0.239 % of ratio |
+| nmos_mirror | 0.488 mV | 0.050 % | 0.050 % | 0.260 % of ratio | 0.260 % of ratio |
 | pmos_mirror | 0.450 mV | 0.058 % | 0.062 % | 0.244 % of ratio | 0.245 % of ratio |
-| nmos_diffpair | 0.639 mV | 0.076 % | 0.065 % | 0.453 mV of offset | 0.452 mV of offset |
+| nmos_diffpair | 0.639 mV | 0.076 % | 0.060 % | 0.453 mV of offset | 0.452 mV of offset |
 | pmos_diffpair | 0.643 mV | 0.105 % | 0.089 % | 0.458 mV of offset | 0.457 mV of offset |
 
-The VT term sets each spread. The current factor term adds 3 to 4 % to the mirrors' σ and less than 0.7 % to the pairs'. The pair units have a fifth more gate area than in the first sizing (20 and 12 um wide), which takes the predicted offset spread from about 0.50 mV to 0.45 mV, 9 % under the 0.5 mV stretch row.
+The VT term sets each spread. The current factor term adds 2 to 4 % to the mirrors' σ and less than 0.7 % to the pairs'. The nmos pair keeps its unit of 24 um by 5 um, now drawn as four fingers of 6 um instead of two of 12 um, so its figures are those of the first sizing within 0.001 mV.
+
+The nmos mirror's prediction of 0.260 % is 4 % above its stretch row of 0.25 %. A stack of four 10 um gates with fingers of 5.333 um (ng = 2) was tried in a scratch deck on the same bench: its shares are 0.435, 0.229, 0.182 and 0.156, ID/gm 199.5 mV and VGS 0.980 V, which gives 0.199 % at 1.78 times the gate area (427 against 240 um² a unit). It was not drawn, because the front end's sizing study weighs the mirror's area against the array's, and the row stays open on signoff/pending with its figures.
 
 ## Mismatch terms
 
@@ -92,65 +104,67 @@ The offset is found by a chord search in the deck's control block. Each step is 
 
 ## Figures
 
-The figures of this section and of Layout come from one run of `signoff run signoff/tiles.toml` (signoff 1.6c) on the extracted cells, built by `make setup leaf gds netlists` from commit c54b9c4. The run ended SIGNOFF OPEN, open only on the two ring LVS 'tool:' rows and the spec rows of the two unbuilt cells in signoff/pending, and its figures are in build/signoff/tiles/spec/values.csv and build/signoff/tiles/report.json. Every corner is at 27 °C and 3.3 V.
+The figures of this section and of Layout come from one run of `signoff run signoff/tiles.toml` (signoff 1.6c) on the extracted cells, built by `make setup leaf gds netlists` from the tree that was committed as 83644f8. The run ended SIGNOFF OPEN, open only on the two ring LVS 'tool:' rows and on array_dvbe, whose cell is not drawn yet, all three in signoff/pending, with faults 5 of 5 caught. Its figures are in build/signoff/tiles/spec/values.csv and build/signoff/tiles/report.json. Every corner is at 27 °C and 3.3 V.
 
 | corner | nmirror ratio_error_pct | pmirror ratio_error_pct | ndiff offset_mv | pdiff offset_mv |
 |---|---|---|---|---|
-| tt | 2.3e-09 | 8.9e-10 | −4.4e-13 | 8.9e-13 |
-| ss | −2.8e-09 | 3.1e-09 | 0 | 0 |
-| ff | 1.4e-09 | −4.8e-09 | 0 | 4.4e-13 |
-| sf | 1.2e-09 | −4.5e-09 | 0 | −8.9e-13 |
-| fs | −2.0e-09 | −2.2e-08 | −4.4e-13 | 0 |
+| tt | 6.9e-09 | 8.9e-10 | −8.9e-13 | 8.9e-13 |
+| ss | 2.2e-09 | 3.1e-09 | −4.4e-13 | 0 |
+| ff | 3.4e-09 | −4.8e-09 | −8.9e-13 | 4.4e-13 |
+| sf | 1.3e-08 | −4.5e-09 | −4.4e-13 | −8.9e-13 |
+| fs | 5.2e-09 | −2.2e-08 | 8.9e-13 | 0 |
 | limit | ±0.5 % | ±0.5 % | ±0.2 mV | ±0.2 mV |
 
-Without mismatch the two sides of every cell are the same devices at the same voltages, so the binding rows read zero to the solver's precision. The same runs give these operating points.
+Without mismatch the two sides of every cell are the same devices at the same voltages, so the binding rows read zero to the solver's precision at every corner. The same runs give these operating points.
 
 | corner | nmirror VGS (V) | pmirror VSG (V) | ndiff source (V) | pdiff source (V) |
 |---|---|---|---|---|
-| tt | 0.9883 | 1.0394 | 0.8462 | 2.3270 |
-| ss | 1.0439 | 1.0979 | 0.8047 | 2.3740 |
-| ff | 0.9303 | 0.9816 | 0.8901 | 2.2793 |
-| sf | 1.0160 | 1.0105 | 0.8254 | 2.3032 |
-| fs | 0.9592 | 1.0686 | 0.8681 | 2.3506 |
+| tt | 0.9829 | 1.0394 | 0.8458 | 2.3270 |
+| ss | 1.0381 | 1.0979 | 0.8043 | 2.3740 |
+| ff | 0.9254 | 0.9816 | 0.8897 | 2.2793 |
+| sf | 1.0104 | 1.0105 | 0.8250 | 2.3032 |
+| fs | 0.9541 | 1.0686 | 0.8677 | 2.3506 |
 
 ## Mismatch spread
 
-Each σ below is over 40 mismatch samples of the extracted cell at tt, 27 °C. The first row is the sample set of the run named in Figures (sample seeds 1 to 40). The others come from `signoff sim signoff/tiles.toml BENCH --corner tt --samples 40 --seed N`, which draws sample seeds 10000 N + 1 to 10000 N + 40, on the same build.
+Each σ below is over 40 mismatch samples of the extracted cell at tt, 27 °C, every one of which converged. The first row is the sample set of the run named in Figures (sample seeds 1 to 40). The others come from `signoff sim signoff/tiles.toml BENCH --corner tt --samples 40 --seed N`, which draws sample seeds 10000 N + 1 to 10000 N + 40, on the same build.
 
 | samples | nmirror (%) | pmirror (%) | ndiff (mV) | pdiff (mV) |
 |---|---|---|---|---|
-| sample seeds 1 to 40 | 0.1977 | 0.1949 | 0.4578 | 0.4827 |
-| --seed 1 | 0.2575 | 0.2156 | 0.5147 | 0.5349 |
-| --seed 2 | 0.1818 | 0.2493 | 0.4328 | 0.4777 |
-| --seed 3 | 0.2237 | 0.2652 | 0.4637 | 0.4365 |
-| --seed 4 | 0.2450 | 0.2149 | 0.5459 | 0.5359 |
-| --seed 5 | 0.1867 | 0.2084 | 0.4333 | 0.4514 |
-| --seed 6 | 0.2283 | 0.2926 | 0.4768 | 0.4545 |
-| --seed 7 | 0.2538 | 0.2489 | 0.4130 | 0.5164 |
-| --seed 8 | 0.2425 | 0.2668 | 0.3128 | 0.5065 |
-| --seed 9 | 0.2525 | 0.2763 | 0.5005 | 0.5102 |
-| --seed 10 | 0.2152 | 0.1895 | 0.5012 | 0.5141 |
-| --seed 11 | 0.2862 | 0.2231 | 0.3742 | 0.5370 |
-| --seed 12 | 0.2335 | 0.2750 | 0.3881 | 0.4345 |
-| --seed 1 to 12 pooled, 480 samples | 0.236 ± 0.008 | 0.246 ± 0.008 | 0.451 ± 0.015 | 0.494 ± 0.016 |
-| hand calculation, extracted (Sizing) | 0.239 | 0.245 | 0.452 | 0.457 |
+| default draw (sample seeds 1 to 40, as in signoff run) | 0.2452 | 0.1949 | 0.4846 | 0.4827 |
+| --seed 1 | 0.2680 | 0.2156 | 0.4180 | 0.5349 |
+| --seed 2 | 0.2974 | 0.2493 | 0.5235 | 0.4777 |
+| --seed 3 | 0.2471 | 0.2652 | 0.4845 | 0.4365 |
+| --seed 4 | 0.2689 | 0.2149 | 0.5224 | 0.5359 |
+| --seed 5 | 0.2626 | 0.2084 | 0.3646 | 0.4514 |
+| --seed 6 | 0.2533 | 0.2926 | 0.4513 | 0.4545 |
+| --seed 7 | 0.2606 | 0.2489 | 0.4306 | 0.5164 |
+| --seed 8 | 0.2434 | 0.2668 | 0.4540 | 0.5065 |
+| --seed 9 | 0.2817 | 0.2763 | 0.3939 | 0.5102 |
+| --seed 10 | 0.2683 | 0.1895 | 0.5353 | 0.5141 |
+| --seed 11 | 0.2710 | 0.2231 | 0.4468 | 0.5370 |
+| --seed 12 | 0.2721 | 0.2750 | 0.4849 | 0.4345 |
+| --seed 4242 | 0.2816 | 0.2867 | 0.3894 | 0.3918 |
+| --seed 1 to 12 pooled, 480 samples | 0.267 ± 0.009 | 0.246 ± 0.008 | 0.462 ± 0.015 | 0.494 ± 0.016 |
+| hand calculation, extracted (Sizing) | 0.260 | 0.245 | 0.452 | 0.457 |
 | stretch row | 0.25 | 0.25 | 0.5 | 0.5 |
+| seeds that miss the row | 1, 2, 4, 5, 6, 7, 9, 10, 11, 12, 4242 | 3, 6, 8, 9, 12, 4242 | 2, 4, 10 | 1, 4, 7, 8, 9, 10, 11 |
 
-The pooled σ is taken over the twelve sets, each about its own mean, and its ± is one standard error, σ/√(2 · 468). Every sample converged, the 40 of the signoff run and the 480 of seeds 1 to 12 on each of the four benches, as did every corner. The pdiff search ended within 1.2 pA of balance in every sample and the ndiff search within 1e-7 pA, against the 10 pA at which a run fails.
+The pooled σ is the root mean square of the twelve sets' σ, each about its own mean, and its ± is one standard error, σ/√(2 · 468). Seed 4242 is the seed of the review and is listed but not pooled. Every sample converged, the 560 of each bench, and every corner. The pmos cells are drawn as before, and their sets repeat those of the earlier build to the fourth digit.
 
-The pooled σ of nmirror, pmirror and ndiff lie within half a standard error of the hand calculation. That of pdiff lies 2.3 standard errors above it. A further set of 300 samples, `signoff sim signoff/tiles.toml pdiff --corner tt --samples 300 --seed 13`, gives 0.437 ± 0.018 mV, and its 300 samples with the 480 above pool to 0.473 ± 0.012 mV, 1.3 standard errors above the hand calculation. The excess of seeds 1 to 12 is therefore taken as a high draw. The same command for ndiff gives 0.436 ± 0.018 mV.
+The pooled σ of nmirror, pmirror and ndiff lie within one standard error of the hand calculation. That of pdiff lies 2.3 standard errors above it. A set of 300 samples, `signoff sim signoff/tiles.toml pdiff --corner tt --samples 300 --seed 13` on the build of commit c54b9c4, whose pmos_diffpair is the same cell, gave 0.437 ± 0.018 mV, and its 300 samples with the 480 above pool to 0.473 ± 0.012 mV, 1.3 standard errors above the hand calculation. The excess of seeds 1 to 12 is therefore taken as a high draw. The same command on the current build gives 0.449 ± 0.018 mV for ndiff, and `signoff sim signoff/tiles.toml nmirror --corner tt --samples 300 --seed 13` gives 0.252 ± 0.010 %. Pooled with seeds 1 to 12, these give 0.457 ± 0.012 mV for ndiff and 0.261 ± 0.007 % for nmirror, within half a standard error of the hand calculations, which puts the nmos mirror's σ 1.6 standard errors above its row.
 
-A 40-sample σ scatters by about 11 % (one standard deviation), so a cell whose true σ is 9 % under its stretch limit reads above it in about one set in five. Of seeds 1 to 12, 4 read above 0.5 mV on ndiff and 7 on pdiff. The mirrors have 4 % (nmos) and 2 % (pmos) of margin, and 4 and 5 of the 12 seeds read above 0.25 %. The sample set of the signoff run meets all four stretch rows.
+A 40-sample σ scatters by about 11 % (one standard deviation), so a cell whose true σ is 9 % under its stretch limit reads above it in about one set in five, and one whose true σ is 4 % above its limit reads above it in about two sets in three. Every stretch row of these cells misses on at least one of the thirteen seeds, and the nmos mirror's pooled σ is above its limit, so all four rows stay on signoff/pending with the default draw, the pooled σ and the seeds that miss. The sample set of the signoff run meets all four.
 
-The nmos and pmos cells of one kind take their draws from the same random sequence, instance by instance in netlist order. Magic numbers the extracted fingers in another order in each cell, so the shared draws fall on different devices in the two cells. In both mirrors the fourteenth instance (X13) is a reference finger, which gives an expected correlation of 0.42 between the samples of nmirror and pmirror, and 0.46 was measured over the 480 samples. In the pairs the shared positions mix A and B fingers for an expected correlation of −1/16, and −0.09 was measured. The two pair rows are therefore nearly independent readings, while the two mirror rows are correlated through that one finger. Over the twelve seeds the σ of nmirror and pmirror correlate by 0.07, and those of ndiff and pdiff by 0.19.
+The nmos and pmos cells of one kind take their draws from the same random sequence, instance by instance in netlist order. The extracted nmos mirror holds 96 instances against the pmos mirror's 28, and the pairs 36 against 20, so the shared draws fall on different kinds of finger in the two cells. Over the 40 samples of seed 4242 the samples of nmirror and pmirror correlate by 0.21 and those of ndiff and pdiff by −0.01, against a standard error of about 0.16, and over seeds 1 to 12 their σ correlate by −0.18 and 0.02. The four rows are therefore read as nearly independent.
 
-tests/test_mos_spread.py runs 250 mismatch draws (setseed 1) of nmos_mirror in the nmirror bench and of pmos_diffpair in the pdiff bench (two chord steps a draw), built from the schematics, and holds each σ to the hand calculation from the card's terms (schematic form) within 30 %. Run on the current sizes, its twelve tests passed, and the draws gave 0.2478 % against 0.2362 % for nmos_mirror and 0.4684 mV against 0.4576 mV for pmos_diffpair. The same file runs 200 draws of benches/mos_terms.sp and holds Avt and the current factor term to the card within 30 % at both sizes. It checks the card and the benches, not the layout.
+tests/test_mos_spread.py runs 250 mismatch draws (setseed 1) of nmos_mirror in the nmirror bench and of pmos_diffpair in the pdiff bench (two chord steps a draw), built from the schematics, and holds each σ to the hand calculation from the card's terms (schematic form, with the stack's shares read from benches/mos_units.sp for the mirror) within 30 %. Run at commit f29cde2, the draws gave 0.2622 % against 0.2597 % for nmos_mirror and 0.4684 mV against 0.4576 mV for pmos_diffpair. The same file runs 200 draws of benches/mos_terms.sp and holds Avt and the current factor term to the card within 30 % at both sizes. It checks the card and the benches, not the layout.
 
 ## Layout
 
 ### Device generator
 
-The sg13_hv devices are drawn by the package's own generator (src/orach_tiles/devices/mos.py) from the layout rules (SG13G2 Layout Rules Rev. 0.4). No kit PCell is called. A primitive is described by its polarity, its rows of unit letters from the bottom, the drain and gate net of each letter, the source and rail nets, the finger width W, the gate length L and the fingers of a unit. A unit is an even number of fingers, each pair on either side of a drain strip of its own (S G D G S for the two fingers of every signed-off unit), so that no drain strip is shared between devices and neighbouring units share their source strips. Every row ends in one dummy finger on each side whose gate, source and drain are on the rail. Where the sources are on the rail (the mirrors) the dummies share the row's diffusion. Where they are not (the pairs, whose sources are the tail node) each dummy stands on an island of its own, Act.b from the row.
+The sg13_hv devices are drawn by the package's own generator (src/orach_tiles/devices/mos.py) from the layout rules (SG13G2 Layout Rules Rev. 0.4). No kit PCell is called. A primitive is described by its polarity, its rows of unit letters from the bottom, the drain and gate net of each letter, the source and rail nets, the finger width W, the gate length L and the fingers of a unit. A unit is an even number of fingers, each pair on either side of a drain strip of its own (S G D G S for a unit of two fingers), so that no drain strip is shared between devices and neighbouring units share their source strips. Every row ends in one dummy finger on each side whose gate, source and drain are on the rail. Where the sources are on the rail (the mirrors) the dummies share the row's diffusion. Where they are not (the pairs, whose sources are the tail node) each dummy stands on an island of its own, Act.b from the row.
 
 | parameter | meaning |
 |---|---|
@@ -159,8 +173,9 @@ The sg13_hv devices are drawn by the package's own generator (src/orach_tiles/de
 | devices | drain and gate net of each letter |
 | source, rail | the net of the source strips, and the net of the dummies, the bulk and the ring |
 | finger width | W of one finger in um. The schematic's w of a unit is this times its fingers. |
-| fingers | fingers of a unit, an even number, the schematic's ng (2 in every signed-off cell) |
-| length | L in um, at least Gat.a3 (0.45 um) for NMOS and Gat.a4 (0.40 um) for PMOS |
+| fingers | fingers of a unit, an even number, the schematic's ng (2 in the mirrors and pmos_diffpair, 4 in nmos_diffpair) |
+| stack | gates in series in every finger and dummy, 1 unless the channel is longer than the card's fitted L (3 in nmos_mirror). The gates of a stack are Gat.b1 (0.25 um) apart on uncontacted diffusion. |
+| length | L of one gate in um, at least Gat.a3 (0.45 um) for NMOS and Gat.a4 (0.40 um) for PMOS |
 
 | item | value | rule |
 |---|---|---|
@@ -178,56 +193,58 @@ Above each row, one Metal2 bus for each gate net takes a Via1 from every gate pa
 
 ### Cells
 
-Each letter below is a unit of two fingers, R the reference and O an output unit of a mirror, A and B the two sides of a pair. Rows are given from the bottom, and each row has one end dummy at each end.
+Each letter below is a unit, R the reference and O an output unit of a mirror, A and B the two sides of a pair. Rows are given from the bottom, and each row has one end dummy at each end.
 
-nmos_mirror has five rows, OO, OO, ORO, OO and OO, so the reference unit sits in the middle of the middle row, on the array's centroid. Its end dummies share the rows' diffusion. pmos_mirror has three rows, OOO, OOROO and OOO, with the same reference place and dummies. Three rows keep every point of its P+ active within 13.2 um of the well tap, under LU.a (20 um). The pairs are drawn in ABBA over BAAB, so each side's centroid is the array's. Their end dummies stand on islands of their own, and each side holds both island ends of one row, A in the bottom row and B in the top row, so 2 of each side's 8 fingers lie next to an island end.
+nmos_mirror has five rows, OO, OO, ORO, OO and OO, so the reference unit sits in the middle of the middle row, on the array's centroid. Every finger and every end dummy is a stack of three gates. Its end dummies share the rows' diffusion. pmos_mirror has three rows, OOO, OOROO and OOO, with the same reference place and dummies. Three rows keep every point of its P+ active within 13.2 um of the well tap, under LU.a (20 um). The pairs are drawn in ABBA over BAAB, so each side's centroid is the array's. Their end dummies stand on islands of their own, and each side holds both island ends of one row, A in the bottom row and B in the top row, so each side holds 2 of the 4 fingers that lie next to an island end, as the matching check's island end rule asks (doc/matching.md, Island ends).
 
-The NMOS cells sit in a closed ring of p+ tap on VSS (the ptap_ring sub-cell), 0.62 um wide. The PMOS cells sit in a closed ring of n+ tap on VDD (the nwell_ring sub-cell), 1.0 um wide (NBL.a), whose NWell covers the ring and everything inside it and extends 0.24 um beyond the tap (NW.e). In all four cells the inner edge of the ring is 1 um outside the array and its Metal3 straps.
+The NMOS cells sit in a closed ring of p+ tap on VSS (the ptap_ring sub-cell), 0.62 um wide. The PMOS cells sit in a closed ring of n+ tap on VDD (the nwell_ring sub-cell), 1.0 um wide (NBL.a), whose NWell covers the ring and everything inside it and extends 0.24 um beyond the tap (NW.e). In all four cells the inner edge of the ring is 1 um outside the array and its Metal3 straps, and every part of the ring's tap lies within 6 um of a contact (LU.d1 for p+, LU.d for n+).
 
 | | nmos_mirror | pmos_mirror | nmos_diffpair | pmos_diffpair |
 |---|---|---|---|---|
 | rows from the bottom | OO, OO, ORO, OO, OO | OOO, OOROO, OOO | ABBA, BAAB | ABBA, BAAB |
-| finger, W x L | 4 x 30 um | 5 x 10 um | 12 x 5 um | 7 x 3.5 um |
-| unit fingers and end dummies | 22 and 10 | 22 and 6 | 16 and 4 | 16 and 4 |
+| finger, W x L | 4 x 10 um, three gates in series | 5 x 10 um | 6 x 5 um | 7 x 3.5 um |
+| unit fingers and end dummies | 22 and 10 (96 gates) | 22 and 6 | 32 and 4 | 16 and 4 |
 | ring | p+ tap on VSS | n+ tap on VDD | p+ tap on VSS | n+ tap on VDD |
-| size | 251.08 x 40.57 um | 133.44 x 28.85 um | 64.86 x 35.16 um | 50.70 x 26.00 um |
-| area (CELL.area_um2) | 10186.3 um² | 3849.7 um² | 2280.5 um² | 1318.2 um² |
-| wiring capacitance (CELL.wiring_fF) | 577.2 fF | 233.1 fF | 195.7 fF | 117.9 fF |
+| size | 255.08 x 40.57 um | 133.44 x 28.85 um | 107.90 x 23.16 um | 50.70 x 26.00 um |
+| area (CELL.area_um2) | 10348.6 um² | 3849.7 um² | 2499.0 um² | 1318.2 um² |
+| wiring capacitance (CELL.wiring_fF) | 583.5 fF | 233.1 fF | 270.9 fF | 117.9 fF |
 | DRC | no violation | no violation | no violation | no violation |
-| LVS | 11 devices and 4 ports match | 11 devices and 4 ports match | 8 devices and 6 ports match | 8 devices and 6 ports match |
+| LVS | 96 devices and 4 ports match | 11 devices and 4 ports match | 8 devices and 6 ports match | 8 devices and 6 ports match |
 | extraction | passes, 0 resistors | passes, 0 resistors | passes, 0 resistors | passes, 0 resistors |
 | matching check | MATCHING PASS | MATCHING PASS | MATCHING PASS | MATCHING PASS |
-| array centroid, worst error | (0, 17.560) um, 0.000 um | (0, 11.280) um, 0.000 um | (0, 13.120) um, 0.000 um | (0, 8.120) um, 0.000 um |
+| array centroid, worst error | (0, 17.560) um, 0.000 um | (0, 11.280) um, 0.000 um | (0, 7.120) um, 0.000 um | (0, 8.120) um, 0.000 um |
 
-The size is the cell's bounding box, the outer edge of its ring (of its NWell in the PMOS cells), and the area is that of the box. DRC ran the kit's main and extra rules without the density and antenna rules. LVS also found the port order to be that of the configuration. Extraction gives wiring capacitance only, because the cells do not ask for wire resistance. The gate node carries most of it, 405 fF of nmos_mirror's 577 fF and 156 fF of pmos_mirror's 233 fF lying between G and the rail. The matching check is `.venv/bin/orach-tiles check build/gds/CELL.gds` on the GDS of the same build. It found every row with one end dummy at each end and the ring closed, contacted and around every site.
+The size is the cell's bounding box, the outer edge of its ring (of its NWell in the PMOS cells), and the area is that of the box. DRC ran the kit's main and extra rules without the density and antenna rules. LVS also found the port order to be that of the configuration. Extraction gives wiring capacitance only, because the cells do not ask for wire resistance. The gate node carries most of it, 408 fF of nmos_mirror's 583 fF and 156 fF of pmos_mirror's 233 fF lying between G and the rail. The matching check is `.venv/bin/orach-tiles check build/gds/CELL.gds` on the GDS of the same build. It found every row with one end dummy at each end, every finger of nmos_mirror a stack of three gates as its table states, and the ring closed, contacted along its whole length and around every site.
 
 ## Rule margins
 
-From `orach-tiles margins build/gds/CELL.gds` at commit c910999 (doc/rule_margins.md):
+From `orach-tiles margins build/gds/CELL.gds` on the cells built from the tree of commit 83644f8 (doc/rule_margins.md):
 
 | cell | LU.b largest distance | LU.b margin | least wide-metal margin |
 |---|---|---|---|
 | nmos_mirror | 19.465 um | 0.535 um | 0.260 um, Metal3 (Mn.e) |
 | pmos_mirror | not applicable, no N+ Activ | | 0.260 um, Metal3 (Mn.e) |
-| nmos_diffpair | 15.640 um | 4.360 um | 0.260 um, Metal3 (Mn.e) |
+| nmos_diffpair | 9.640 um | 10.360 um | 0.260 um, Metal3 (Mn.e) |
 | pmos_diffpair | not applicable, no N+ Activ | | 0.260 um, Metal3 (Mn.e) |
 
-The N+ rows of nmos_mirror are tied only by the ring around the array, and its middle row lies 19.465 um from the ring's top and bottom sides, so a mirror with more rows needs a tie inside the array. The LU.a distance of the PMOS cells, from P+ Activ in the NWell to the n-well tie, is not measured by the script.
+The N+ rows of nmos_mirror are tied only by the ring around the array, and its middle row lies 19.465 um from the ring's top and bottom sides, so a mirror with more rows needs a tie inside the array. The nmos pair in fingers of 6 um is lower than before (23.16 against 35.16 um), which takes its largest LU.b distance from 15.640 to 9.640 um. The LU.a distance of the PMOS cells, from P+ Activ in the NWell to the n-well tie, is not measured by the script.
 
 ## Limits and doubts
 
-The nmos mirror unit's L of 30 um is three times the longest L of the range that the kit's card states for the hv nmos (0.45 to 10 um). A unit of W/L = 0.27 (for 200 mV of ID/gm at 2 uA) and 240 um² (for the ratio spread) needs that length, so every figure of nmos_mirror rests on the card beyond its fitted range.
+The stack of nmos_mirror keeps every gate inside the card's fitted range, but the card was fitted on single devices, and the share of each gate in a stack comes from the model's own drain-source dependence at 10 um, which no measurement of a stack backs here. The inner nodes of a stack carry no contact, so neither a probe nor the extraction sees them.
 
-The pmos mirror unit's VSG at ss is 1.044 V at 125 °C, where the 1.06 V of the collector column is stated, but 1.098 V at 27 °C and 1.122 V at −40 °C, in the run of the ss column of Sizing. The front end's emitter node sits lower in the cold, and its headroom check must take ss at low temperature as well.
+The nmos mirror's σ is set by a drain gate that carries 52 % of the unit's gm share, and its pooled σ (0.267 %) and its hand calculation (0.260 %) both lie above the 0.25 % stretch row. A stack of four gates would meet it at 1.78 times the gate area (see Sizing), which the front end's sizing study must weigh.
+
+The pmos mirror unit's VSG at ss is 1.044 V at 125 °C, where the 1.06 V of the collector column is stated, but 1.098 V at 27 °C and 1.122 V at −40 °C, in the run of the ss column of Sizing. The nmos mirror unit reads 1.055 V at ss and −40 °C. The front end's emitter node sits lower in the cold, and its headroom check must take ss at low temperature as well.
 
 Every unit of a mirror shares its source strips with its neighbours, and all of them lie on the rail. A mirror with a resistor in the source of each unit, such as the front end's degenerated load, has no node for it in these cells and needs another variant with a source of its own for every unit.
 
-The binding figures show only that the two sides are alike. The kit's sg13_hv models take no stress parameters, and the extracted netlist keeps no place of a finger, so neither the diffusion length at an island end nor a gradient across the array reaches the simulation. The pairs rely on mirrored rows to give A and B the same share of fingers next to an island end, and the matching check holds centroids but not that share (the listed miss mos_rows_not_mirrored in Matching check, Known misses).
+The binding figures show only that the two sides are alike. The kit's sg13_hv models take no stress parameters, and the extracted netlist keeps no place of a finger, so neither the diffusion length at an island end nor a gradient across the array reaches the simulation. The matching check holds each device to its share of the fingers at island ends (doc/matching.md, Island ends), which the pairs meet with 2 of the 4 each, but it does not weigh how far a finger is from the end.
 
 The mirror figures are taken with DOUT at the reference's drain voltage and the pair figures with both drains at one voltage. The error from unequal drain voltages in a real load is not part of them and must be budgeted in the block.
 
-The stretch rows of the pairs are read on one set of 40 samples, and the sets of seeds 1 to 12 read above 0.5 mV on 4 (ndiff) and 7 (pdiff) of 12, although the hand calculation is 9 % under the limit (see Mismatch spread).
+Every stretch row of these cells is read by signoff on one set of 40 samples, which scatters by about 11 %. All four meet their rows on that set, but each misses on some of the thirteen other seeds, so all four stay on signoff/pending (see Mismatch spread).
 
 ## Run time
 
-One run of any of the four benches on the extracted cells takes 0.15 to 0.23 s of ngspice, loading the models included. `signoff sim` of a bench at its five corners and 40 samples took 5 to 7 s on two cores, and 300 samples about 40 s. Each bench has `minutes = 1`. The whole `signoff run signoff/tiles.toml` took 40 s on two cores.
+One run of any of the four benches on the extracted cells takes 0.15 to 0.3 s of ngspice, loading the models included. `signoff sim` of one bench at tt and 40 samples took 2 to 4 s on two cores, and 300 samples about 40 s. Each bench has `minutes = 1`. The whole `signoff run signoff/tiles.toml` took 24 s on two cores.

@@ -122,16 +122,42 @@ The specification's cmim_ratio row (±0.1 %) holds at every corner. sf and fs ta
 
 ## Mismatch spread
 
-From `signoff sim signoff/tiles.toml string --corner tt --samples 40` and the same for cmim:
+Each σ below is over 40 mismatch samples of the extracted cell at tt, 27 °C, every one of which converged. The first row is the sample set of `signoff run signoff/tiles.toml`, and the others come from `signoff sim signoff/tiles.toml BENCH --corner tt --samples 40 --seed N` at commit 83644f8, which draws sample seeds 10000 N + 1 to 10000 N + 40.
 
-| row | figure | σ over 40 samples | limit | range of the samples |
-|---|---|---|---|---|
-| string_spread | string.ratio_error_pct | 0.0908 % | 0.05 %, missed | −0.213 % to +0.153 % |
-| cmim_spread | cmim.ratio_error_pct | 0.0485 % | 0.05 %, met | −0.108 % to +0.122 % |
+| samples | string ratio_error_pct σ (%) | cmim ratio_error_pct σ (%) |
+|---|---|---|
+| default draw (sample seeds 1 to 40, as in signoff run) | 0.0908 | 0.0485 |
+| --seed 1 | 0.0877 | 0.0499 |
+| --seed 2 | 0.0750 | 0.0486 |
+| --seed 3 | 0.0927 | 0.0399 |
+| --seed 4 | 0.0899 | 0.0439 |
+| --seed 5 | 0.0902 | 0.0481 |
+| --seed 6 | 0.1059 | 0.0401 |
+| --seed 7 | 0.0901 | 0.0395 |
+| --seed 8 | 0.0863 | 0.0462 |
+| --seed 9 | 0.0870 | 0.0448 |
+| --seed 10 | 0.0835 | 0.0485 |
+| --seed 11 | 0.0868 | 0.0473 |
+| --seed 12 | 0.0915 | 0.0485 |
+| --seed 4242 | 0.0815 | 0.0533 |
+| --seed 1 to 12 pooled, 480 samples | 0.0891 ± 0.0029 | 0.0456 ± 0.0015 |
+| hand calculation | 0.0894 | 0.042 for CVBE alone |
+| stretch row | 0.05 | 0.05 |
+| seeds that miss the row | every one | 4242 |
 
-The string's spread is set by R3. Its four units give σ = 0.185 % / √4 = 0.093 % with the per-unit term below, and the 56 units of R2 + R4 add little. Meeting 0.05 % needs an R3 of about 880 um2 and, with R2 + R4 of the same unit, some 16,000 um2 of string, about a third of the front end's area row, so string_spread stays a stretch row on signoff/pending with this figure.
+The pooled σ is the root mean square of the twelve sets' σ, and its ± is one standard error, σ/√(2 · 468). Seed 4242 is the seed of a review and is listed but not pooled. string_spread misses on every set, and cmim_spread, although its pooled σ meets the row, misses on seed 4242, so both stay on signoff/pending with the default draw, the pooled σ and the seeds that miss.
 
-The capacitor spread is set by the single unit of CVBE (σ 0.0465 % on its own), and CDVBE and CINT give 0.019 % and 0.022 %. With σ = 0.040 % a unit, the expected σ of CVBE against CREF is 0.040 % · √(1 + 1/8) = 0.042 %, and 40 samples scatter by about ±22 %. The 3σ of CVBE, about 0.14 %, is above the binding row's 0.1 %, which is judged at the nominal draw only.
+In the default draw the string's samples range from −0.213 % to +0.153 % and the capacitors' from −0.108 % to +0.122 %.
+
+### The string current at tt lies outside its mismatch samples
+
+At tt without mismatch the string carries 9.1933 uA, and the 40 mismatch samples of the default draw carry 9.1739 to 9.1873 uA, with a mean of 9.1809 uA, 0.135 % lower. The two runs read different sections of the kit's resistor corner library. The nominal run reads res_typ, whose rppd model has mismatch analysis off (sw_mman = 0). The samples read res_typ_mismatch, whose rppd model turns it on (sw_mman = 1) and draws the number of standard deviations of each term as nsmm_rsh, nsmm_w and nsmm_l = gauss(1, 1, 1). ngspice's gauss(nom, rvar, sigma) returns nom plus nom · rvar / sigma times a unit normal draw, so each term is drawn about one standard deviation, not about zero as the R3 model's own default of 0 implies. Every segment is therefore shifted by one standard deviation of each term on top of its random draw: +1.5 %·um / √(24 · 3.006) um = +0.176 % of sheet resistance, +0.01 um / √24 of width (−0.068 % of resistance) and +0.01 um / √3.006 of length (+0.024 %), +0.132 % of the body in all. The body is 98.7 % of a unit's 2103 ohm, so the string current falls by about 0.131 %.
+
+A second simulation settles it. The extracted string of that run, with copies of the library in which the three draws are replaced by a constant, gives 9.19331 uA with the constant 0, the nominal current to every printed digit, and 9.18128 uA with the constant 1, which is 0.131 % lower and within 0.004 % of the samples' mean. The ratio error moves by 2e-5 % between the two, because the shift is the same on every segment of equal size. string_ratio and string_spread are therefore untouched, and the bench is not at fault and was not changed. A figure that rests on the absolute value of an rppd in a mismatch run, such as a supply current, reads low by about one standard deviation of the segment, and the front end's benches must read such figures from the nominal run. The capacitor, MOS and HBT mismatch sections of the kit draw with agauss about their nominal values and show no such shift.
+
+The string's spread is set by R3. Its four units give σ = 0.185 % / √4 = 0.0925 % with the per-unit term below. The ratio (R2 + R3 + R4)/R3 moves by 56/60 of R3's error and by 56/60 of the mean error of the 56 units of R2 + R4 (0.185 % / √56), so σ = 0.933 · √(0.0925² + 0.0247²) % = 0.0894 %, which the pooled 0.0891 % meets within its standard error. Meeting 0.05 % needs an R3 of about 880 um2 and, with R2 + R4 of the same unit, some 16,000 um2 of string, about a third of the front end's area row, so string_spread stays a stretch row on signoff/pending with this figure.
+
+The capacitor spread is set by the single unit of CVBE (σ 0.0465 % on its own), and CDVBE and CINT give 0.019 % and 0.022 %. With σ = 0.040 % a unit, the expected σ of CVBE against CREF is 0.040 % · √(1 + 1/8) = 0.042 %, and 40 samples scatter by about ±22 %. The row takes the largest of the three errors by size, so its pooled σ of 0.0456 % lies above that of CVBE alone. The 3σ of CVBE, about 0.14 %, is above the binding row's 0.1 %, which is judged at the nominal draw only.
 
 ## Mismatch terms
 
