@@ -246,8 +246,8 @@ The findings come from six readings. O, L, B and S are the review of the first p
    * - V2
      - A guard ring with the contacts of one side stripped passed the matching check, which asked only for some contacted tap on the ring's net. All 25 survivors of the mutant draw were this case (ring_side_uncontacted), in every cell.
      - serious
-     - Every part of a ring's tap must lie within 6 um of a Cont, measured inside the tap: LU.d1 for a substrate tie and LU.d for an NWell tie, the layout rules' largest extension of a tie's Activ beyond its contact. The longest uncontacted run between two contacts of a side is then 12 um.
-     - the case ring_side_uncontacted, now failing as it should, and the cases ptap_ring_run_inside and nwell_ring_run_inside (pass), ptap_ring_run_at_limit (12.000 um, pass), and ptap_ring_run_one_step_past, nwell_ring_run_one_step_past, ptap_ring_run_outside and nwell_ring_run_outside (fail)
+     - Every part of a ring's tap must lie within 6 um of a Cont, measured inside the tap: LU.d1 for a substrate tie and LU.d for an NWell tie, the layout rules' largest extension of a tie's Activ beyond its contact. The longest uncontacted run between two contacts of a side is then 12 um. A probe of the repair by reasoning found that contacts left without their Metal1, or on a Metal1 island joined to the rail only through the tap, still counted, so a Cont now counts only inside Metal1 joined to the ring's label by metals and vias.
+     - the case ring_side_uncontacted, now failing as it should, and the cases ptap_ring_run_inside and nwell_ring_run_inside (pass), ptap_ring_run_at_limit (12.000 um, pass), and ptap_ring_run_one_step_past, nwell_ring_run_one_step_past, ptap_ring_run_outside and nwell_ring_run_outside (fail); for the Metal1, ring_metal_island_inside (11.78 um, pass) and ring_metal_island_outside (12.14 um), ring_side_metal_island and ring_side_metal_stripped (fail)
      - closed
    * - V3
      - A pair drawn ABBA over ABBA kept both centroids on the array's, so it passed, although A held all four fingers at the Activ island ends and B none (the listed miss mos_rows_not_mirrored).

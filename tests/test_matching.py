@@ -298,6 +298,7 @@ def test_reach_follows_the_tap_around_a_bend():
     ("ptap_ring_run_inside", "p+ tap lies within 6.000 um (LU.d1)"),
     ("ptap_ring_run_at_limit", "p+ tap lies within 6.000 um (LU.d1)"),
     ("nwell_ring_run_inside", "n+ tap lies within 6.000 um (LU.d)"),
+    ("ring_metal_island_inside", "p+ tap lies within 6.000 um (LU.d1)"),
 ])
 def test_ring_run_within_reach_passes(case, capsys, name, rule):
     code, out = check(case(name), capsys)
@@ -310,10 +311,14 @@ def test_ring_run_within_reach_passes(case, capsys, name, rule):
     ("ptap_ring_run_outside", "FAIL ring VSS: p+ tap at (-7.710, 11.740) is farther than 6.000 um (LU.d1)"),
     ("nwell_ring_run_one_step_past", "FAIL ring VDD: n+ tap at (-65.980, 9.587) is farther than 6.000 um (LU.d)"),
     ("nwell_ring_run_outside", "FAIL ring VDD: n+ tap at (-65.980, 9.660) is farther than 6.000 um (LU.d)"),
+    # contacts that reach VSS only through the tap below them count for nothing
+    ("ring_metal_island_outside", "FAIL ring VSS: p+ tap at (-7.710, 11.740) is farther than 6.000 um (LU.d1)"),
+    ("ring_side_metal_island", "FAIL ring VSS: p+ tap at (-7.710, 12.282) is farther than 6.000 um (LU.d1)"),
+    ("ring_side_metal_stripped", "FAIL ring VSS: p+ tap at (-7.710, 12.645) is farther than 6.000 um (LU.d1)"),
 ])
 def test_ring_run_past_reach_fails(case, capsys, name, finding):
     code, out = check(case(name), capsys)
-    assert f"{finding} from a contact" in out
+    assert f"{finding} from a contact joined to {finding.split()[2][:-1]} by metal" in out
     assert code == 1, out
 
 

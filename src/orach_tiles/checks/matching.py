@@ -160,6 +160,29 @@ class Drawing:
             if len(strings) > 1:
                 report.fail(f"labels {', '.join(sorted(strings))} are on one net")
 
+    def metal1_joined_by_metal(self, name):
+        """Metal1 joined to a top-cell label `name` through metals and vias alone, never through Cont.
+
+        A contact counts for a ring only inside such Metal1: a contact whose Metal1 reaches the ring's
+        net only through the tap below it joins the tap to itself and nothing else.
+        """
+        metals = db.LayoutToNetlist(self.top.name, self.layout.dbu)
+        for layer in STACK[1:]:
+            metals.register(self.conductors[layer], layer)
+            metals.connect(self.conductors[layer])
+        for lower, upper in zip(STACK[1:], STACK[2:]):
+            metals.connect(self.conductors[lower], self.conductors[upper])
+        metals.extract_netlist()
+        joined = db.Region()
+        for metal in LABELLED:
+            for text in self.texts(metal + ".text", top_only=True).each():
+                if text.string != name:
+                    continue
+                net = metals.probe_net(self.conductors[metal], db.Point(text.x, text.y))
+                if net is not None:
+                    joined += metals.shapes_of_net(net, self.conductors["Metal1"], True)
+        return joined.merged()
+
     def net_at(self, layer, point):
         net = self.l2n.probe_net(self.conductors[layer], point)
         return None if net is None else net.cluster_id
@@ -1198,15 +1221,16 @@ def check_tap_reach(drawing, report, net_name, tap, shapes):
     """Every part of the ring's tap lies within the reach of its rule from a contact, measured inside the tap."""
     rule = TAP_REACH[tap]
     reach, step = (round(value / drawing.layout.dbu) for value in (RULES[rule], REACH_STEP))
-    covered = grown_inside(drawing.conductors["Cont"], shapes, reach, step)
+    contacts = drawing.conductors["Cont"].inside(drawing.metal1_joined_by_metal(net_name))
+    covered = grown_inside(contacts, shapes, reach, step)
     far = (shapes - covered).merged()
     limit = drawing.um(reach)
     for polygon in sorted(far.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
         report.fail(f"ring {net_name}: {TAP_WORDS[tap]} at {drawing.at(polygon.bbox().center())} is farther than "
-                    f"{limit} um ({rule}) from a contact")
+                    f"{limit} um ({rule}) from a contact joined to {net_name} by metal")
     if far.is_empty():
         report.note(f"ring {net_name}: every part of its {TAP_WORDS[tap]} lies within {limit} um ({rule}) "
-                    f"of a contact")
+                    f"of a contact joined to {net_name} by metal")
 
 
 # one file

@@ -153,14 +153,14 @@ The array is every site that the check finds, end dummies included. A missing or
 
 The table maps each ring net to its tap, ptap or ntap. A ring is the tap of that polarity contacted on the named net. It must hold a closed loop (a hole in the merged tap), and one loop must enclose every site of the cell. A ring with no tap of its polarity contacted on its net, for example one whose contacts are gone or a p+ ring where the table asks for n+, fails as a broken ring. A cell with no site, such as ptap_ring on its own, has its closure and contacts checked and says that enclosure is not judged. The uncontacted p+ frames of the npn13G2 leaves are not a guard ring.
 
-The ring must also be contacted along its whole length. Every part of its tap must lie within the reach of its rule from a Cont, measured inside the tap.
+The ring must also be contacted along its whole length. Every part of its tap must lie within the reach of its rule from a Cont, measured inside the tap. A Cont counts only where it lies inside Metal1 that is joined to the ring's label through metals and vias alone. A contact whose Metal1 is gone, or sits on a Metal1 island that reaches the rail only through the tap below it, joins the tap to itself and takes no current to the rail.
 
 | tap | rule (SG13G2 Layout Rules, section 7.2.2) | reach |
 |---|---|---|
 | ptap | LU.d1, max. extension of a substrate tie Activ beyond Cont | 6.0 um |
 | ntap | LU.d, max. extension of an NWell tie Activ beyond Cont | 6.0 um |
 
-A ring holds the substrate or the well at its rail only where the injected current finds a contact close by. Tap far from every contact adds the resistance of the diffusion to the path, so that a local injection can lift the substrate or the well by enough to forward bias a junction of the parasitic thyristor and start latch-up. The longest uncontacted run between two contacts of a straight side is therefore 12 um between their facing edges. As in the kit's latch-up deck, the contacts are grown inside the tap in steps of 0.21 um until they reach the limit, so that the reach follows the tap around its corners and never crosses a gap. Tap that the grown contacts leave uncovered fails with its place, for example "ring VSS: p+ tap at (-7.710, 11.740) is farther than 6.000 um (LU.d1) from a contact". The deck's last step overshoots to 6.09 um, but here the last step is shortened to end exactly at the limit.
+A ring holds the substrate or the well at its rail only where the injected current finds a contact close by. Tap far from every contact adds the resistance of the diffusion to the path, so that a local injection can lift the substrate or the well by enough to forward bias a junction of the parasitic thyristor and start latch-up. The longest uncontacted run between two contacts of a straight side is therefore 12 um between their facing edges. As in the kit's latch-up deck, the contacts are grown inside the tap in steps of 0.21 um until they reach the limit, so that the reach follows the tap around its corners and never crosses a gap. Tap that the grown contacts leave uncovered fails with its place, for example "ring VSS: p+ tap at (-7.710, 11.740) is farther than 6.000 um (LU.d1) from a contact joined to VSS by metal". The deck's last step overshoots to 6.09 um, but here the last step is shortened to end exactly at the limit.
 
 ## Test cases
 
@@ -170,7 +170,7 @@ The centroid figures that the tests expect are worked out from the site coordina
 
 The rppd cases are drawn by the tests themselves, because the rppd generator lives on another branch. Heads of one net in one channel between rows are joined on a Metal3 track through Metal2 stubs, nets in capitals are labelled on their tracks, and a dummy is tied along its side on Metal1. rppd_string holds R2 (P to A) and R3 (A to B) of four units each in two rows of six segments, 2 um wide, 6 um long and 3 um apart, every unit in series through unlabelled nets. Its centroid steps and worst error cases move one R2 and one R3 segment by the same amounts as the MOS gates, with four units a device. rppd_two_units is the case of the design review, R3 of two units in series, which must be one device. rppd_port_between and rppd_label_between draw the same four units, once with the middle net M named by the table (two resistors) and once with M labelled but named by no device (one resistor of four units).
 
-The ring cases remove the contacts of a stretch of the left side of ptap_ring and nwell_ring. Runs of 11.78 um (p+) and 11.79 um (n+) pass, and so does 12.000 um, at the limit. Runs of 12.005 um, one grid step past, and of 12.14 um (p+) and 12.15 um (n+) fail. The island end cases draw mos_pair in ABBA over ABBA (B short of ends) and BAAB over BAAB (A short), and with A of 4 and B of 8 fingers in ABB over BBA (2 ends each, fails) and with A of 6 and B of 12 in ABB, BAB and BBA (2 and 4 ends, passes). The stacked MOS cases draw mos_mirror_pair with every finger and dummy a stack of three gates, then the same drawn in stacks of two against the table's three, and one row of A in stacks of three with one finger of two gates, one of four, an end dummy of two, or the diffusion inside one stack contacted and labelled.
+The ring cases remove the contacts of a stretch of the left side of ptap_ring and nwell_ring. Runs of 11.78 um (p+) and 11.79 um (n+) pass, and so does 12.000 um, at the limit. Runs of 12.005 um, one grid step past, and of 12.14 um (p+) and 12.15 um (n+) fail. Three more cases keep the contacts and cut the Metal1 of the same side: ring_side_metal_stripped removes it over the whole side and ring_side_metal_island cuts it at y = 0 and 24 um, which both fail, while ring_metal_island_inside and ring_metal_island_outside cut it between two contacts so that the nearest contacts joined to VSS by metal are 11.78 um (passes) and 12.14 um (fails) apart. The island end cases draw mos_pair in ABBA over ABBA (B short of ends) and BAAB over BAAB (A short), and with A of 4 and B of 8 fingers in ABB over BBA (2 ends each, fails) and with A of 6 and B of 12 in ABB, BAB and BBA (2 and 4 ends, passes). The stacked MOS cases draw mos_mirror_pair with every finger and dummy a stack of three gates, then the same drawn in stacks of two against the table's three, and one row of A in stacks of three with one finger of two gates, one of four, an end dummy of two, or the diffusion inside one stack contacted and labelled.
 
 The MIM cases draw 5 um plates at a 9 um pitch in a 4 x 4 array, C1 and C2 on two core sites each and twelve ring dummies. The core top plates are strapped into one summing net S on TopMetal1 and labelled on TopMetal2. The centroid steps move one C1 and one C2 plate 0.01 um and 0.02 um apart, and the worst error cases 0.16 um and 0.08 um the other way, in both orders (0.075 um against 0.045 um).
 
