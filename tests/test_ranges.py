@@ -133,20 +133,21 @@ def test_other_devices_are_left_alone(run):
 @pytest.mark.parametrize("name, message", [
     ("ranges_garbled_w", "REFUSED line 3: XM1 sg13_hv_nmos: can't read w=8uu"),
     ("ranges_no_l", "REFUSED line 3: XM1 sg13_hv_nmos has no l"),
-    ("ranges_empty", "REFUSED empty file"),
+    ("ranges_empty", "REFUSED {path} is empty"),
+    ("ranges_blank", "REFUSED the file holds only blank lines"),
     ("ranges_no_subckt", "REFUSED no .subckt in the file"),
     ("ranges_no_ends", "REFUSED the file ends inside a .subckt"),
 ])
 def test_unreadable_netlist_is_refused(run, name, message):
     code, out = run(case(name))
-    assert f"{case(name)}: {message}" in out
+    assert f"{case(name)}: {message.format(path=case(name))}" in out
     assert out.endswith(f"RANGES REFUSED {case(name)}\n") and "RANGES FAIL" not in out
     assert code == ranges.UNREADABLE
 
 
 def test_missing_netlist_is_refused(run, tmp_path):
     code, out = run(tmp_path / "absent.spice")
-    assert f"{tmp_path / 'absent.spice'}: REFUSED no such file" in out
+    assert f"{tmp_path / 'absent.spice'}: REFUSED {tmp_path / 'absent.spice'} does not exist" in out
     assert out.endswith(f"RANGES REFUSED {tmp_path / 'absent.spice'}\n")
     assert code == ranges.UNREADABLE
 
@@ -263,3 +264,9 @@ def test_help_gives_arguments_default_and_exit_codes():
                  "0 every device of every file is inside the range", "1 a device is outside it", "2 a file or"]:
         assert word in out, word
     assert result.returncode == 0
+
+
+def test_folder_is_refused_as_a_folder(run, tmp_path):
+    code, out = run(tmp_path)
+    assert out.startswith(f"{tmp_path}: REFUSED {tmp_path} is a folder, not a netlist file\n")
+    assert code == ranges.UNREADABLE

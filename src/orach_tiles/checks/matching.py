@@ -1235,19 +1235,24 @@ def check_tap_reach(drawing, report, net_name, tap, shapes):
 
 # one file
 
+def path_refusal(path, kind):
+    """Why path can't be read as a kind file (a folder, missing, not a regular file, empty), or ''."""
+    if path.is_dir():
+        return f"{path} is a folder, not a {kind} file"
+    if not path.exists():
+        return f"{path} does not exist"
+    if not path.is_file():
+        return f"{path} is not a regular file"
+    if path.stat().st_size == 0:
+        return f"{path} is empty"
+    return ""
+
+
 def read(path, report):
     path = Path(path)
-    if path.is_dir():
-        report.cannot_read(f"{path} is a folder, not a GDS file")
-        return None
-    if not path.exists():
-        report.cannot_read(f"{path} does not exist")
-        return None
-    if not path.is_file():
-        report.cannot_read(f"{path} is not a regular file")
-        return None
-    if path.stat().st_size == 0:
-        report.cannot_read(f"{path} is empty")
+    refusal = path_refusal(path, "GDS")
+    if refusal:
+        report.cannot_read(refusal)
         return None
     layout = db.Layout()
     try:

@@ -8,7 +8,7 @@ import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
-from .matching import UNREADABLE, Report, run
+from .matching import UNREADABLE, Report, path_refusal, run
 
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 POLARITIES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
@@ -152,8 +152,9 @@ def value(text):
 def statements(path):
     """(line number, text) of every statement, continuation lines joined, comments and blanks left out."""
     path = Path(path)
-    if not path.is_file():
-        raise NetlistError("no such file")
+    refusal = path_refusal(path, "netlist")
+    if refusal:
+        raise NetlistError(refusal)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -161,7 +162,7 @@ def statements(path):
     except UnicodeDecodeError:
         raise NetlistError("can't read the file: not text") from None
     if not any(line.strip() for line in lines):
-        raise NetlistError("empty file")
+        raise NetlistError("the file holds only blank lines")
 
     found = []
     for number, line in enumerate(lines, 1):
