@@ -76,6 +76,8 @@ The states are those of `signoff run signoff/tiles.toml` and `orach-tiles check`
 | `orach-tiles gds [CELL ...] [--out FOLDER]` | writes FOLDER/CELL.gds (default build/gds), every cell when none is named |
 | `orach-tiles check GDS ... [--table CELL]` | matching check: unit sites and their terminals, centroids, dummy counts, orientation, ports and guard rings (doc/matching.md) |
 | `orach-tiles margins GDS ...` | margins against LU.b (tie distance) and the wide-metal spaces M1.e, M1.f, Mn.e, Mn.f and TM2.bR (doc/rule_margins.md) |
+| `python scripts/ptat_data.py COMMAND` | writes one of the PTAT sizing study's device tables in src/orach_tiles/sizing/data/ from ngspice benches of the kit's cards (`--help` lists them) |
+| `python scripts/ptat_figures.py` | prints the headline figures of those tables |
 
 Paths are taken relative to the current folder. `orach-tiles gds` checks every cell name before it writes anything, and an unknown name stops it with exit code 2 and the list of cells. A cell that cannot be built or written stops it with exit code 1. Each GDS is written to a temporary file in the same folder and then renamed, so a failed write leaves the previous file as it was. The leaf is read from build/leaf/npn13G2_unit.gds in the repository that holds the package, whatever the current folder, or from $ORACH_LEAF.
 
