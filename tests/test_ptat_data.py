@@ -1,7 +1,6 @@
 import importlib.util
 import math
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -93,6 +92,7 @@ def test_table_is_whole_and_names_its_command(name):
 
 def test_grid_sizes():
     assert len(tables.NPN_CURRENTS) == 46 and len(tables.SWEEP_TEMPS) == 34 and len(tables.MOS_CURRENTS) == 31
+    assert (tables.SWEEP_TEMPS[0], tables.SWEEP_TEMPS[-1], tables.MOS_TEMPS) == (-40, 125, (-40, 27, 125))
     assert len(tables.npn_unit()) == 3 * 34 * 46
     assert len(tables.npn_leakage()) == 3 * 34 * 2
     assert len(tables.mos_unit()) == 10 * 5 * 3 * 31
@@ -462,3 +462,18 @@ def test_runner_needs_the_kit(tmp_path, monkeypatch):
 def spice_module():
     import orach_tiles.spice
     return orach_tiles.spice
+
+
+def test_sweep_is_tried_again_from_lower_starts(tmp_path, monkeypatch):
+    module = generator()
+    starts = []
+
+    def failing(deck, folder, **options):
+        starts.append(float(re.search(r"^dc Vb (\S+)", deck, re.M).group(1)))
+        raise module.Failed("no convergence")
+
+    monkeypatch.setattr(module, "run", failing)
+    with pytest.raises(module.Failed, match=f"failed {module.SWEEP_TRIES} times"):
+        module.npn_sweep("hbt_typ", 27, tmp_path)
+    assert len(starts) == module.SWEEP_TRIES
+    assert all(later < earlier for earlier, later in zip(starts, starts[1:]))
