@@ -19,7 +19,7 @@ export PDK_ROOT
 # a recipe that fails leaves no half-made target behind
 .DELETE_ON_ERROR:
 
-.PHONY: all setup leaf gds netlists check matching margins test signoff clean
+.PHONY: all setup leaf gds netlists check matching margins sizing test signoff clean
 
 all: setup leaf gds netlists check signoff
 
@@ -51,13 +51,17 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
 test: setup leaf
 	$(BIN)/python -m pytest -q
 
-check: test matching margins
+check: test matching margins sizing
 
 matching: gds
 	$(BIN)/orach-tiles check $(GDS)
 
 margins: gds
 	$(BIN)/orach-tiles margins $(GDS)
+
+# the study builds cells to measure their area, so it needs the leaf
+sizing: setup leaf
+	$(BIN)/orach-tiles size ptat --check
 
 # every configuration runs whole; then each verdict with the pending rows of its configuration, and a count of the rest
 signoff: gds netlists

@@ -4,6 +4,8 @@ import math
 from itertools import product
 from pathlib import Path
 
+import numpy as np
+
 try:
     import tomllib
 except ModuleNotFoundError:
@@ -209,3 +211,132 @@ def runtime(path=DATA / "runtime.toml"):
         if not isinstance(values[name], str) or not values[name]:
             raise TableError(f"{path}: {name} is empty")
     return values
+
+
+TERMS = ("vbe_sigma_mv", "avt_pmos_mv_um", "abeta_pmos_pct_um", "amplifier_offset_mv", "rppd_width_um",
+         "rppd_length_um")
+
+
+def terms(path=DATA / "terms.toml"):
+    """The measured spread terms, as a dict of positive numbers."""
+    path, lines = _lines(path)
+    try:
+        values = tomllib.loads("\n".join(lines))
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: {error}") from error
+    if set(values) != set(TERMS):
+        raise TableError(f"{path}: keys are {sorted(values)}, expected {sorted(TERMS)}")
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise TableError(f"{path}: {name} = {value!r} is not a positive number")
+    return values
+
+
+# interpolation over the tables
+
+def amperes(log_current):
+    return f"{math.exp(log_current):.3g} A"
+
+
+def cubic(x_grid, y_grid, x, label=lambda value: f"{value:g}"):
+    """Four-point Lagrange interpolation of y over x along the last axis of y_grid."""
+    if x < x_grid[0] or x > x_grid[-1]:
+        raise TableError(f"{label(x)} lies off the table's {label(x_grid[0])} to {label(x_grid[-1])}")
+    index = min(max(int(np.searchsorted(x_grid, x)) - 2, 0), len(x_grid) - 4)
+    xs = x_grid[index:index + 4]
+    ys = y_grid[..., index:index + 4]
+    total = 0.0
+    for j in range(4):
+        weight = 1.0
+        for k in range(4):
+            if k != j:
+                weight *= (x - xs[k]) / (xs[j] - xs[k])
+        total = total + weight * ys[..., j]
+    return total
+
+
+class Npn:
+    """VBE and base current of one npn13G2 unit over its collector pin current, per corner and temperature."""
+
+    def __init__(self, rows):
+        cells = {(row["corner"], row["temp_c"], row["ic_a"]): (row["vbe_v"], row["ib_a"]) for row in rows}
+        self.temps = np.array(SWEEP_TEMPS, dtype=float)
+        self.log_currents = np.log(NPN_CURRENTS)
+        self.vbe_grid, self.log_base_grid = {}, {}
+        for corner in HBT_CORNERS:
+            grid = np.array([[cells[(corner, temp, current)] for current in NPN_CURRENTS] for temp in SWEEP_TEMPS])
+            if (grid[..., 1] <= 0).any():
+                raise TableError(f"a base current of the unit table at {corner} is not positive")
+            self.vbe_grid[corner] = grid[..., 0]
+            self.log_base_grid[corner] = np.log(grid[..., 1])
+
+    def vbe(self, corner, current):
+        return cubic(self.log_currents, self.vbe_grid[corner], math.log(current), amperes)
+
+    def base_current(self, corner, current):
+        return np.exp(cubic(self.log_currents, self.log_base_grid[corner], math.log(current), amperes))
+
+    def vbe_per_neper(self, corner, current):
+        """dVBE / d ln(IC) at current, by a central difference of 1 %."""
+        return (self.vbe(corner, current * 1.01) - self.vbe(corner, current / 1.01)) / (2 * math.log(1.01))
+
+
+class Resistors:
+    """Resistance of one segment over the sweep's temperatures, per device, geometry and corner."""
+
+    def __init__(self, rows):
+        series = {}
+        for row in rows:
+            key = (row["device"], float(row["w_um"]), float(row["l_um"]), row["corner"])
+            series.setdefault(key, {})[row["temp_c"]] = row["r_ohm"]
+        self.series = {key: np.array([values[temp] for temp in SWEEP_TEMPS]) for key, values in series.items()}
+
+    def value(self, device, width, length, corner):
+        try:
+            return self.series[(device, float(width), float(length), corner)]
+        except KeyError:
+            raise TableError(f"no {device} of {width} x {length} um at {corner} in the resistor table") from None
+
+    def lengths(self, device, width):
+        return sorted({key[2] for key in self.series if key[0] == device and key[1] == float(width)})
+
+    def rsil(self, corner, width, length):
+        """rsil of any length from the two tabulated ones, body in proportion and heads fixed; 0 for length 0."""
+        lengths = self.lengths("rsil", width)
+        if len(lengths) != 2:
+            raise TableError(f"the resistor table holds rsil of {width} um at {len(lengths)} lengths, expected 2")
+        short, long = (self.value("rsil", width, each, corner) for each in lengths)
+        per_um = (long - short) / (lengths[1] - lengths[0])
+        length = np.asarray(length, dtype=float)[..., None]
+        return np.where(length > 0, short + per_um * (length - lengths[0]), 0.0)
+
+
+class Mos:
+    """VGS, ID/gm and gds of a diode-connected sg13_hv device over its current."""
+
+    def __init__(self, rows):
+        series = {}
+        for row in rows:
+            key = (row["device"], float(row["w_um"]), float(row["l_um"]), int(row["ng"]), row["process"],
+                   float(row["temp_c"]))
+            series.setdefault(key, {})[row["id_a"]] = (row["vgs_v"], row["gm_s"], row["gds_s"])
+        self.series = {}
+        for key, points in series.items():
+            values = np.array([points[current] for current in MOS_CURRENTS]).T
+            if (values[1:] <= 0).any():
+                raise TableError(f"gm or gds of {key} in the mos table is not positive")
+            self.series[key] = values
+
+    def at(self, device, width, length, fingers, process, temp, current):
+        """(VGS, ID/gm, gds) at current."""
+        key = (device, float(width), float(length), int(fingers), process, float(temp))
+        try:
+            values = self.series[key]
+        except KeyError:
+            raise TableError(f"no {device} of W {width} L {length} ng {fingers} at {process}, {temp} C "
+                             "in the mos table") from None
+        log_currents = np.log(MOS_CURRENTS)
+        vgs = cubic(log_currents, values[0], math.log(current), amperes)
+        gm = math.exp(cubic(log_currents, np.log(values[1]), math.log(current), amperes))
+        gds = math.exp(cubic(log_currents, np.log(values[2]), math.log(current), amperes))
+        return float(vgs), current / gm, gds

@@ -9,7 +9,7 @@ make        # installs the package, builds every layout and netlist, runs the ch
 make test   # runs the tests alone
 ```
 
-Both are run from the root of the repository, because every path of the flow is relative to it. `make` alone runs the targets setup, leaf, gds, netlists, check and signoff in that order, and check runs test, matching and margins, so `make test` adds nothing to `make`. It is the short command for working on the code. Each target can also be made on its own.
+Both are run from the root of the repository, because every path of the flow is relative to it. `make` alone runs the targets setup, leaf, gds, netlists, check and signoff in that order, and check runs test, matching, margins and sizing, so `make test` adds nothing to `make`. It is the short command for working on the code. Each target can also be made on its own.
 
 A machine needs the following.
 
@@ -62,7 +62,7 @@ The states are those of `signoff run signoff/tiles.toml` and `orach-tiles check`
 
 | path | contents |
 |---|---|
-| src/orach_tiles/ | layer table, device generators, primitives, the matching check and the rule margins |
+| src/orach_tiles/ | layer table, device generators, primitives, the matching check, the rule margins and the sizing study with its tables |
 | xschem/ | schematics and symbols |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
@@ -76,6 +76,8 @@ The states are those of `signoff run signoff/tiles.toml` and `orach-tiles check`
 | `orach-tiles gds [CELL ...] [--out FOLDER]` | writes FOLDER/CELL.gds (default build/gds), every cell when none is named |
 | `orach-tiles check GDS ... [--table CELL]` | matching check: unit sites and their terminals, centroids, dummy counts, orientation, ports and guard rings (doc/matching.md) |
 | `orach-tiles margins GDS ...` | margins against LU.b (tie distance) and the wide-metal spaces M1.e, M1.f, Mn.e, Mn.f and TM2.bR (doc/rule_margins.md) |
+| `orach-tiles size ptat [--write \| --check]` | the PTAT front end's sizing study: prints the chosen design, its error budget and every margin (doc/ptat_frontend.md); `--write` rewrites the datasheet's generated tables and src/orach_tiles/sizing/ptat_design.toml, `--check` fails when they differ, and `make check` runs it so |
+| `python scripts/ptat_terms.py` | writes the study's measured spread terms (src/orach_tiles/sizing/data/terms.toml) from benches/unit_spread.sp and benches/mos_terms.sp |
 | `python scripts/ptat_data.py COMMAND` | writes one of the PTAT sizing study's device tables in src/orach_tiles/sizing/data/ from ngspice benches of the kit's cards (`--help` lists them) |
 | `python scripts/ptat_figures.py` | prints the headline figures of those tables |
 
