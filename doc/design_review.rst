@@ -3,7 +3,7 @@ Design review findings
 
 Each finding of the design reviews is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding is closed only when the part that covers it exists and runs in CI. The others name the part that will cover them and stay open.
 
-The findings come from six readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. G1 to G5 were found while the sg13_hv primitives were drawn, by the kit's DRC, the matching check and a reading of the generator. V1 to V5 come from a review of main at commit 1dfd409: a reading of the kit's model files, a fresh-seed draw of 200 layout mutants over all nine cells built with the hierarchy kept, a leaf copy with one emitter window resized and a flattened hbt_pair, and Monte Carlo of every bench on seed 4242. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
+The findings come from eight readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. G1 to G5 were found while the sg13_hv primitives were drawn, by the kit's DRC, the matching check and a reading of the generator. V1 to V5 come from a review of main at commit 1dfd409: a reading of the kit's model files, a fresh-seed draw of 200 layout mutants over all nine cells built with the hierarchy kept, a leaf copy with one emitter window resized and a flattened hbt_pair, and Monte Carlo of every bench on seed 4242. F1 to F5 are the review of the plan after the primitives, whose reviewer checked its cases on the kit's cards in short scratch decks. Z1 to Z6 were found by the PTAT sizing study (`orach-tiles size ptat`) and the benches that made its tables. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,69 @@ The findings come from six readings. O, L, B and S are the review of the first p
      - Every spread row is reported in its datasheet over seeds 1 to 12 and 4242 with its pooled σ, and each stretch row that misses on any seed stays on signoff/pending with both figures and their runs: all seven, of which string_spread and pair_dvbe_spread miss on every seed and nmirror_spread also in its pooled σ. The singular matrix comes from the dummies' failed first solve, and without them ΔVBE moves by at most 3.1e-8 mV. The string's shift comes from the kit's rppd mismatch model, which draws each term about one standard deviation instead of zero, and a run with the draw held at 1 reproduces it. Neither bench was at fault, and neither was changed.
      - the seed tables of doc/hbt_pair.md (Bench), doc/mos_primitives.md (Mismatch spread) and doc/passive_primitives.md (Mismatch spread), from `signoff sim signoff/tiles.toml BENCH --corner tt --samples 40 --seed N`; the stretch rows of signoff/pending, which CI prints
      - closed, with the seven stretch rows open on signoff/pending
+   * - F1
+     - Every npn13G2 instance leaks about 87 pA from collector to substrate at 125 °C at all three HBT corners (the review read 86 pA), which is 2.7 % of a Q1 unit at 3.2 nA, so ΔVBE rises by about 0.95 mV at 125 °C and a correction sized on tnf alone breaks the linearity row.
+     - serious
+     - ΔVBE(T) comes from a table of one unit on the card over its collector pin current, leakage included (src/orach_tiles/sizing/data/npn_unit.csv), and the study sweeps the Q1 current with the unit counts. At the chosen 7.8 nA a Q1 unit the leakage is 1.1 %, and the deviation after the rsil correction is 0.43 K at the worst corner.
+     - tests/test_sizing.py test_leakage_term_by_hand (the table's extra ΔVBE at 3.2 nA against nf VT IL / I1, within 5 %); the study's linearity table; the core bench's linearity against the study (scripts/ptat_second_opinion.py); spec:linearity on the front end, not built yet
+     - open until the front end's temperature bench runs
+   * - F2
+     - The ideal nf (kT/q) ln r leaves out the card's reverse Early voltage and the leakage, so ideal devices read +0.42 % to +1.43 % against array_dvbe's ±0.5 % and the sizing slope check's 1 %.
+     - serious
+     - The study never uses the formula. It takes VBE of each unit density from the unit table, whose ΔVBE of the 10:1 pair at 1 uA (60.9667 mV) equals a fresh two-unit run within 1 uV. array_dvbe holds the drawn array against one unit of each device in the same deck.
+     - tests/test_ptat_data.py (the table against a fresh run); the core bench's slope against the study within 1 % at five corners (scripts/ptat_second_opinion.py); spec:array_dvbe with hbt_array, not drawn yet
+     - open until hbt_array is drawn
+   * - F3
+     - A shared-source degenerated collector mirror lets mirror_unit_removed escape (the slope moves −1.05 % at r = 44), and plain resistor loads set no ratio at all.
+     - serious
+     - The collector load is an undegenerated sg13_hv_pmos mirror of m + 1 equal units. The study moves m to m − 1 at every corner and requires the slope to leave its row everywhere. At the chosen m = 14 (r = 56) the shift is −1.84 % at tt, and the slope lands 0.010 mV/K below the row at ff and fs, a thin margin that the schematic must confirm.
+     - the study's fault table and the cases of tests/test_sizing.py just inside and past the row at every corner; the fault mirror_unit_removed, not planted yet
+     - open until the fault is planted
+   * - F4
+     - 780 sites with their dummy ring, a string for a gain of 12, twelve mirror units and the amplifier leave about 2,250 um2 of the area row for everything else.
+     - serious
+     - Area is measured on cells that the package's generators draw for each candidate (string, mirror, amplifier), with the array at the leaf's pitch with a full dummy ring and hbt_pair's ring and trunk edge, stated allowances for the parts not drawn yet, and 10 % for routing. The degeneration is dropped. The chosen design holds 480 units in 570 sites and takes 49,734 um2 in all, with 22,277 um2 for the array.
+     - the study's area table and the cases just inside and past 50,000 um2 in tests/test_sizing.py; spec:area against the drawn block, not built yet
+     - open until the block is drawn
+   * - F5
+     - rppd segments of different lengths span only +178 to −220 ppm/K, and a degenerated mirror passes about 0.58 of a resistor difference, so a correction behind the mirror leaves +0.50/−0.26 K before leakage.
+     - serious
+     - The correction is an rsil segment inside R3 (+3,100 ppm/K against rppd's +158 ppm/K on the kit's cards), at full weight in the gain. The study sweeps its share of R3, takes its coefficient from the resistor table at all three res corners, and counts the shift it makes there in the slope's corner spread and in every fault margin. The chosen design has 11.5 % of R3 in rsil (1 x 78.03 um), which brings the deviation from 1.47 K to 0.43 K at the worst corner.
+     - the study's slope and linearity table at five corners; the core bench with its drawn rsil against the study (scripts/ptat_second_opinion.py); spec:linearity and spec:slope on the front end, not built yet
+     - open until the front end's temperature bench runs
+   * - Z1
+     - One tail sink of sg13_hv_nmos W 40 um, L 2 um at (1 + m) · IC1 needs 0.22 V of saturation voltage at ss and −40 °C (45 uA at the chosen design), where VE is only about 0.15 to 0.2 V, and one such cascode at m · IC1 needs 0.29 V at ss and 125 °C.
+     - serious
+     - The study counts one tail unit and one cascode for each mirror unit, each at IC1, which leaves 0.061 V of tail headroom and 0.608 V of VCE at the two points. The schematic must draw them so.
+     - the study's headroom table and the cases just inside and past both limits in tests/test_sizing.py; the front end's line and temperature benches at ss, not built yet
+     - open until the schematic exists
+   * - Z2
+     - The plan held that a diode-connected PMOS near 200 mV of ID/gm passes the collector column at ss, 125 °C and 3.0 V. With the saturation voltage taken as twice ID/gm (never under four thermal voltages), a W 20 um, L 10 um unit at 4 uA (ID/gm 0.249 V there) leaves only 0.21 V of VCE, below the card's 0.4 V.
+     - serious
+     - The study picks the mirror unit among W 10, 20, 30 and 40 um at L 10 um and checks the column with that rule. The chosen unit is W 30 um in four fingers at 3 uA (VSG 0.897 V).
+     - the study's headroom table; the front end's benches at ss, 125 °C and 3.0 V, not built yet
+     - open until the schematic exists
+   * - Z3
+     - Within the area row, no candidate reaches the plan's aim of 0.8 K. The best σ of the reading that holds every other constraint is 0.964 K (array 0.882 K, string 0.361 K, mirror 0.145 K), so a 40-sample draw of a true 0.964 K reads above 1.0 K about once in three.
+     - serious
+     - None within the area row. The study states the figure and the aim it misses, and the error_3sigma row stays on signoff/pending. Shrinking the allowances or the string further would trade the string term against the array term at almost no gain.
+     - the study's error budget and the second opinion's 160-sample spread (scripts/ptat_second_opinion.py); spec:error_3sigma, not built yet
+     - open
+   * - Z4
+     - Every candidate that holds all constraints has a slope at some corner, or a fault slope, within 1 % of the row's edge, which is the agreement that the schematic must show with the study. The chosen design's slope at ss and sf is 3.923 mV/K, and mirror_unit_removed leaves the row by 0.010 mV/K at ff and fs.
+     - moderate
+     - The study ranks candidates by broken constraints, then by such thin margins, then by σ, and reports each thin margin. The rsil length is the trim left to the schematic, which must confirm both margins.
+     - the cases of thin margins in tests/test_sizing.py; the study's margin table; spec:slope and the faults, not built yet
+     - open
+   * - Z5
+     - ngspice's default gmin of 1e-12 S moves VBE of a unit at 1 nA by 35 to 95 uV, and with the card's self-heating a single run over every temperature failed or settled on false points, so a table or bench made that way would be wrong at the unit currents of the array.
+     - moderate
+     - The unit table is made at gmin 1e-16 S with one ngspice run per temperature, a roughness check and a retry from a lower start, and agrees with a current-forcing servo within 0.004 uV. Benches of the array at nA must set gmin as low.
+     - tests/test_ptat_data.py
+     - closed
+   * - Z6
+     - The kit's rsil mismatch model draws its terms off-centre as rppd's does (V5): 2,000 draws of a 1 x 20 um segment average 0.097 % above the nominal value, a third of their σ.
+     - minor
+     - Nothing to change in the study, which uses σ only. Absolute rsil and rppd values in mismatch runs read high, so supply currents are taken from nominal runs.
+     - the mean_shift_pct column of src/orach_tiles/sizing/data/resistor_spread.csv
+     - closed

@@ -53,8 +53,8 @@ def _size(arguments):
     from .sizing import ptat, tables
 
     try:
-        chosen, others, limits, data = ptat.study(arguments.data, arguments.limits)
-        text = ptat.tables_text(chosen, others, limits)
+        chosen, others, limits, data, results = ptat.study(arguments.data, arguments.limits)
+        text = ptat.tables_text(chosen, others, limits, results)
         design = ptat.design_text(chosen, limits, data)
         document = arguments.document.read_text() if (arguments.write or arguments.check) else None
         datasheet = ptat.with_tables(document, text) if document is not None else None

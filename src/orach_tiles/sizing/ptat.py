@@ -737,11 +737,20 @@ def margin_rows(result, limits):
     return rows
 
 
-def tables_text(chosen, others, limits):
+def tables_text(chosen, others, limits, results):
     """The generated part of the datasheet."""
     result = chosen
     corners = list(limits.corners)
     parts = []
+
+    holding = [each for each in results if not each.failures]
+    units = sorted({each.candidate.n1 + each.candidate.n2 for each in holding})
+    rows = [("candidates assessed in full", len(results)),
+            ("without a broken constraint", len(holding)),
+            ("of those, without a thin margin", sum(not each.thin for each in holding)),
+            ("active array units of those without a broken constraint",
+             f"{units[0]} to {units[-1]}" if units else "none")]
+    parts.append("### Sweep result\n\n" + markdown(rows, ("count", "value")))
 
     parts.append("### Chosen design\n\n" + markdown(describe(result).items(), ("quantity", "value")))
 
@@ -836,4 +845,4 @@ def study(data_folder=tables.DATA, limits_path=LIMITS):
     if not results:
         raise SizingError("no candidate passed the screen of slope and linearity")
     chosen = pick(results)
-    return chosen[0], chosen[1:], limits, data
+    return chosen[0], chosen[1:], limits, data, results
