@@ -173,10 +173,14 @@ def command(*arguments):
 
 @pytest.mark.parametrize("name", ["npn_unit.csv", "resistors.csv", "mos_unit.csv", "resistor_spread.csv",
                                   "runtime.toml", "terms.toml"])
-def test_missing_or_garbled_table_stops_the_command(tmp_path, name):
+def test_missing_empty_or_garbled_table_stops_the_command(tmp_path, name):
     folder = tmp_path / "data"
     shutil.copytree(tables.DATA, folder)
     (folder / name).unlink()
+    run = command("--data", str(folder))
+    assert run.returncode == 2 and name in run.stderr, run.stderr
+
+    (folder / name).write_text("")
     run = command("--data", str(folder))
     assert run.returncode == 2 and name in run.stderr, run.stderr
 
@@ -266,3 +270,27 @@ def test_leakage_term_by_hand():
     expected = hand(3.2e-9) - hand(3.2e-8)
     assert 0.8e-3 < expected < 0.9e-3
     assert measured == pytest.approx(expected, rel=0.05)
+
+
+def test_check_fails_on_stale_tables_and_passes_after_write(tmp_path, monkeypatch, capsys):
+    from orach_tiles import cli
+
+    # a narrow sweep keeps the run short; its result differs from the committed one
+    monkeypatch.setattr(ptat, "N2_UNITS", range(96, 97))
+    monkeypatch.setattr(ptat, "N1_RATIOS", (4.0,))
+    monkeypatch.setattr(ptat, "MIRROR_OUTPUTS", (12, 14))
+    monkeypatch.setattr(ptat, "Q1_CURRENTS", (3.0,))
+    document, design = tmp_path / "ptat_frontend.md", tmp_path / "ptat_design.toml"
+    shutil.copy(ptat.DOCUMENT, document)
+    shutil.copy(ptat.DESIGN, design)
+    arguments = ["size", "ptat", "--document", str(document), "--design", str(design)]
+
+    assert cli.main(arguments + ["--check"]) == 1
+    assert "differ" in capsys.readouterr().err
+    assert cli.main(arguments + ["--write"]) == 0
+    assert cli.main(arguments + ["--check"]) == 0
+    assert "SIZING MATCHES" in capsys.readouterr().out
+
+    # an edit inside the generated part is found
+    document.write_text(document.read_text().replace("| tt |", "| tt  |", 1))
+    assert cli.main(arguments + ["--check"]) == 1
