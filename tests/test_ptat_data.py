@@ -35,14 +35,7 @@ def generator():
 
 
 def lagrange(xs, ys, x):
-    total = 0.0
-    for j, (x_j, y_j) in enumerate(zip(xs, ys)):
-        weight = 1.0
-        for k, x_k in enumerate(xs):
-            if k != j:
-                weight *= (x - x_k) / (x_j - x_k)
-        total += weight * y_j
-    return total
+    return generator().lagrange(xs, ys, x)
 
 
 def at_27(values):

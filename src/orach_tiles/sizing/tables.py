@@ -184,13 +184,17 @@ def resistor_spread(path=DATA / "resistor_spread.csv"):
     return rows
 
 
-def runtime(path=DATA / "runtime.toml"):
-    """The transient's CPU seconds per npn13G2 instance and the rest of the fit, as a dict."""
+def _toml(path):
     path, lines = _lines(path)
     try:
-        values = tomllib.loads("\n".join(lines))
+        return path, tomllib.loads("\n".join(lines))
     except tomllib.TOMLDecodeError as error:
         raise TableError(f"{path}: {error}") from error
+
+
+def runtime(path=DATA / "runtime.toml"):
+    """The transient's CPU seconds per npn13G2 instance and the rest of the fit, as a dict."""
+    path, values = _toml(path)
 
     expected = {"seconds_per_instance", "seconds_fixed", "instances", "cpu_seconds", "cpu_model", "ngspice"}
     if values.keys() != expected:
@@ -219,11 +223,7 @@ TERMS = ("vbe_sigma_mv", "avt_pmos_mv_um", "abeta_pmos_pct_um", "amplifier_offse
 
 def terms(path=DATA / "terms.toml"):
     """The measured spread terms, as a dict of positive numbers."""
-    path, lines = _lines(path)
-    try:
-        values = tomllib.loads("\n".join(lines))
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from error
+    path, values = _toml(path)
     if set(values) != set(TERMS):
         raise TableError(f"{path}: keys are {sorted(values)}, expected {sorted(TERMS)}")
     for name, value in values.items():
