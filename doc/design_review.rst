@@ -288,7 +288,7 @@ The findings come from eight readings. O, L, B and S are the review of the first
    * - F4
      - 780 sites with their dummy ring, a string for a gain of 12, twelve mirror units and the amplifier leave about 2,250 um2 of the area row for everything else.
      - serious
-     - Area is measured on cells that the package's generators draw for each candidate (string, mirror, amplifier), with the array at the leaf's pitch with a full dummy ring and hbt_pair's ring and trunk edge, stated allowances for the parts not drawn yet, and 10 % for routing. The degeneration is dropped. The chosen design holds 480 units in 570 sites and takes 49,734 um2 in all, with 22,277 um2 for the array.
+     - Area is measured on cells that the package's generators draw for each candidate (string, mirror, amplifier), with the array at the leaf's pitch with a full dummy ring and hbt_pair's ring and trunk edge, stated allowances for the parts not drawn yet, and 10 % for routing. The degeneration is dropped. The chosen design holds 480 units in 572 sites and takes 46,684 um2 in all, with 22,789 um2 for the array.
      - the study's area table and the cases just inside and past 50,000 um2 in tests/test_sizing.py; spec:area against the drawn block, not built yet
      - open until the block is drawn
    * - F5
@@ -300,17 +300,17 @@ The findings come from eight readings. O, L, B and S are the review of the first
    * - Z1
      - One tail sink of sg13_hv_nmos W 40 um, L 2 um at (1 + m) · IC1 needs 0.22 V of saturation voltage at ss and −40 °C (45 uA at the chosen design), where VE is only about 0.15 to 0.2 V, and one such cascode at m · IC1 needs 0.29 V at ss and 125 °C.
      - serious
-     - The study counts one tail unit and one cascode for each mirror unit, each at IC1, which leaves 0.061 V of tail headroom and 0.608 V of VCE at the two points. The schematic must draw them so.
+     - The study counts one tail unit and one cascode for each mirror unit, each at IC1, which leaves 0.061 V of tail headroom and 0.456 V of VCE at the two points. The schematic must draw them so.
      - the study's headroom table and the cases just inside and past both limits in tests/test_sizing.py; the front end's line and temperature benches at ss, not built yet
      - open until the schematic exists
    * - Z2
      - The plan held that a diode-connected PMOS near 200 mV of ID/gm passes the collector column at ss, 125 °C and 3.0 V. With the saturation voltage taken as twice ID/gm (never under four thermal voltages), a W 20 um, L 10 um unit at 4 uA (ID/gm 0.249 V there) leaves only 0.21 V of VCE, below the card's 0.4 V.
      - serious
-     - The study picks the mirror unit among W 10, 20, 30 and 40 um at L 10 um and checks the column with that rule. The chosen unit is W 30 um in four fingers at 3 uA (VSG 0.897 V).
+     - The study picks the mirror unit among W 10, 20, 30 and 40 um at L 10 um and checks the column with that rule. The chosen unit is W 20 um in two fingers at 3 uA (VSG 0.978 V there), which leaves 0.456 V of VCE.
      - the study's headroom table; the front end's benches at ss, 125 °C and 3.0 V, not built yet
      - open until the schematic exists
    * - Z3
-     - Within the area row, no candidate reaches the plan's aim of 0.8 K. The best σ of the reading that holds every other constraint is 0.964 K (array 0.882 K, string 0.361 K, mirror 0.145 K), so a 40-sample draw of a true 0.964 K reads above 1.0 K about once in three.
+     - Within the area row, no candidate reaches the plan's aim of 0.8 K. The chosen design's σ of the reading is 0.965 K (array 0.882 K, string 0.361 K, mirror 0.149 K), and the lowest of any candidate that holds every other constraint is 0.962 K, so a 40-sample draw of a true 0.965 K reads above 1.0 K about once in three.
      - serious
      - None within the area row. The study states the figure and the aim it misses, and the error_3sigma row stays on signoff/pending. Shrinking the allowances or the string further would trade the string term against the array term at almost no gain.
      - the study's error budget and the second opinion's 160-sample spread (scripts/ptat_second_opinion.py); spec:error_3sigma, not built yet

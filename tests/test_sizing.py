@@ -109,7 +109,7 @@ def test_worst_corner_is_found_in_either_order(limits):
         assert judged.margins["slope"][0] == 4.06
 
 
-def test_pick_prefers_fewer_failures_then_lower_sigma_then_area(limits):
+def test_pick_prefers_fewer_failures_then_thin_margins_then_sigma_then_room(limits):
     # thin margins rank between the two
     thin = ptat.judge(limits, result(budget={"total": 0.6}, slope={"ss": 3.93}, candidate=ptat.Candidate(
         400, 100, 4, 4.0, 20.0, 2, 0, 4, 44, 0.08)))
@@ -125,9 +125,12 @@ def test_pick_prefers_fewer_failures_then_lower_sigma_then_area(limits):
     for order in ([low, high, failing], [failing, high, low]):
         assert [each.candidate.m for each in ptat.pick(order)] == [10, 8, 6]
 
-    small = ptat.judge(limits, result(area={"total": 30000.0}, candidate=ptat.Candidate(
+    # equal in sigma to its step, the wider least margin wins
+    roomy = ptat.judge(limits, result(budget={"total": 0.701}, area={"total": 30000.0}, candidate=ptat.Candidate(
         400, 100, 12, 4.0, 20.0, 2, 0, 4, 44, 0.08)))
-    for order in ([low, small], [small, low]):
+    tight = ptat.judge(limits, result(budget={"total": 0.699}, supply={"total": 99.0}, candidate=ptat.Candidate(
+        400, 100, 14, 4.0, 20.0, 2, 0, 4, 44, 0.08)))
+    for order in ([roomy, tight], [tight, roomy]):
         assert ptat.pick(order)[0].candidate.m == 12
 
 

@@ -74,6 +74,9 @@ LINEARITY_AGREEMENT = 0.05
 THIN = {"slope": SLOPE_AGREEMENT, "linearity": LINEARITY_AGREEMENT, "pair_ratio_9": SLOPE_AGREEMENT,
         "r3_plus_10pct": SLOPE_AGREEMENT, "mirror_unit_removed": SLOPE_AGREEMENT}
 
+# sigma is compared in steps of this, finer than the model can tell
+SIGMA_STEP = 0.01
+
 # the study aims here, because a 40-sample sigma scatters by about 22 %
 SIGMA_AIM = 0.8
 
@@ -190,6 +193,7 @@ class Result:
     margins: dict = field(default_factory=dict)
     spread: float = 0.0
     thin: list = field(default_factory=list)
+    normalized: dict = field(default_factory=dict)
 
     @property
     def sigma(self):
@@ -552,36 +556,60 @@ def judge(limits, result):
         margins[fault] = (caught, limits.slope, outside(limits, caught) * limits.target)
     result.margins = margins
     result.spread = max(abs(value / result.slope["tt"] - 1) for value in result.slope.values())
+    scales = {"slope": limits.target, "linearity": limits.linearity, "sigma": limits.sigma,
+              "supply": limits.supply, "area": limits.area, "collector_headroom": VCE_FITTED,
+              "tail_headroom": headroom["emitter_cold"], "vce_design": limits.vce, "run_time": STARTUP_RUN_LIMIT}
+    result.normalized = {name: margin / scales.get(name, limits.target) for name, (_, _, margin) in margins.items()}
     result.failures = [name for name, (_, _, margin) in margins.items() if margin < 0]
     scale = {name: limits.target if name != "linearity" else 1.0 for name in THIN}
     result.thin = [name for name, share in THIN.items() if 0 <= margins[name][2] < share * scale[name]]
     return result
 
 
-def screen(data, limits, sides, keep=2):
-    """String options (r2, r3, share, r4) whose slope and linearity hold at every corner; the best few."""
+def screen(data, limits, sides, faulted, keep=2):
+    """String options (r2, r3, share, r4) whose slope, linearity and fault slopes hold at every corner.
+
+    For each R3 and R2 the few with the fewest thin margins, then the widest least margin, are kept.
+    """
     shares = np.array(RSIL_SHARES)
+    low, high = limits.slope
     found = []
     for r3 in R3_UNITS:
         lengths = rsil_length(data, shares, r3)
         for r2 in R2_UNITS:
             exact = solve_r4(data, limits, sides, r2, r3, shares)
-            low = 2 * np.floor(exact / 2)
-            options = np.concatenate([low, low + 2])
+            lower = 2 * np.floor(exact / 2)
+            options = np.concatenate([lower, lower + 2])
             share_of = np.concatenate([shares, shares])
             length_of = np.concatenate([lengths, lengths])
-            worst_slope = np.full_like(options, -np.inf)
+
+            # margins as a share of the target slope, and in kelvin for the linearity
+            inside = np.full_like(options, np.inf)
+            caught = {fault: np.full_like(options, np.inf) for fault in FAULTS}
             worst_inl = np.zeros_like(options)
             for name, corner in limits.corners.items():
                 unit = data.rppd(corner["res"])
-                output, _ = vptat(sides[name], unit, data.rsil(corner["res"], length_of), r2, r3, options)
+                rsil = data.rsil(corner["res"], length_of)
+                output, _ = vptat(sides[name], unit, rsil, r2, r3, options)
                 fitted, residual = line_fit(data.temps, output)
-                worst_slope = np.maximum(worst_slope, [outside(limits, 1000 * value) for value in fitted])
+                slope = 1000 * fitted
+                inside = np.minimum(inside, np.minimum(slope - low, high - slope) / limits.target)
                 worst_inl = np.maximum(worst_inl, residual / fitted)
-            good = (worst_slope < 0) & (worst_inl <= limits.linearity) & (options >= 2)
-            if not good.any():
-                continue
-            order = sorted(np.flatnonzero(good), key=lambda index: (worst_inl[index], worst_slope[index]))
+                for fault in FAULTS:
+                    if fault == "r3_plus_10pct":
+                        output, _ = vptat(sides[name], unit, rsil, r2, r3, options, r3_scale=1.1)
+                    else:
+                        output, _ = vptat(faulted[fault][name], unit, rsil, r2, r3, options)
+                    slope = 1000 * line_fit(data.temps, output)[0]
+                    caught[fault] = np.minimum(caught[fault], np.maximum(low - slope, slope - high) / limits.target)
+
+            scaled = [inside / SLOPE_AGREEMENT, (limits.linearity - worst_inl) / LINEARITY_AGREEMENT]
+            scaled += [caught[fault] / SLOPE_AGREEMENT for fault in FAULTS]
+            scaled = np.array(scaled)
+            good = (scaled >= 0).all(axis=0) & (options >= 2)
+            thin = (scaled < 1).sum(axis=0)
+            least = scaled.min(axis=0)
+            order = sorted(np.flatnonzero(good), key=lambda index: (thin[index], -least[index]))
             for index in order[:keep]:
                 found.append((r2, r3, float(share_of[index]), int(options[index])))
     return found
@@ -636,9 +664,13 @@ def sweep(data, limits, keep=PICKED):
         if len(best) >= keep and bound > best[keep - 1]:
             break
         sides = {name: core(data, corner["hbt"], n1, n2, m, ic1) for name, corner in limits.corners.items()}
+        faulted = {"pair_ratio_9": {name: core(data, corner["hbt"], n1 - round(n1 / 10), n2, m, ic1)
+                                    for name, corner in limits.corners.items()},
+                   "mirror_unit_removed": {name: core(data, corner["hbt"], n1, n2, m - 1, ic1)
+                                           for name, corner in limits.corners.items()}}
         assessed = []
         drawn = array_area(n1 + n2)[0] + sum(AREA_ALLOWANCE.values()) + amplifier_area()
-        for r2, r3, share, r4 in screen(data, limits, sides):
+        for r2, r3, share, r4 in screen(data, limits, sides, faulted):
             for width, fingers in MIRROR_UNITS:
                 least = drawn + string_area(r2, r3, r4) + mirror_area(m, width, fingers)
                 if (1 + ROUTING_SHARE) * least > limits.area:
@@ -653,8 +685,13 @@ def sweep(data, limits, keep=PICKED):
 
 
 def rank(result):
-    """Fewest broken constraints first, then fewest thin margins, the lowest predicted sigma, the smallest area."""
-    return (len(result.failures), len(result.thin), round(result.sigma, 6), round(result.area["total"], 1))
+    """Fewest broken constraints, fewest thin margins, the lowest sigma to SIGMA_STEP, then the widest margins.
+
+    Margins are compared least first, each as a share of its own scale, so that a design with room everywhere
+    wins over one that is equal in sigma but tight in one place.
+    """
+    margins = tuple(-round(value, 6) for value in sorted(result.normalized.values()))
+    return (len(result.failures), len(result.thin), round(result.sigma / SIGMA_STEP), margins)
 
 
 def pick(results, count=PICKED):
@@ -717,7 +754,8 @@ def describe(result):
         "rsil in R3": (f"W {RSIL_WIDTH:g} um, L {result.rsil_length:.2f} um, {100 * c.rsil_share:.1f} % of R3"
                        if c.rsil_share else "none"),
         "gain (R2 + R3 + R4) / R3 at 27 C": f"{result.budget['gain']:.4f}",
-        "array sites with the dummy ring": f"{array_area(c.n1 + c.n2)[1]}",
+        "array grid, active sites and with the dummy ring": "{0} x {1}, {2} x {3}".format(
+            *array_grid(c.n1 + c.n2), *(side + 2 for side in array_grid(c.n1 + c.n2))),
     }
 
 

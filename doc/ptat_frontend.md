@@ -29,9 +29,9 @@ The error budget at 27 °C and tt, in kelvin of the reading (VPTAT divided by 4.
 
 The array and mirror terms are multiplied by the gain over 4.00 mV/K, and the string's relative gain error by VPTAT at 27 °C over 4.00 mV/K.
 
-Area is measured on cells that the package's generators draw for the candidate: the gain string by the rppd_string generator at the candidate's counts, the collector mirror by the MOS generator with the reference unit in the middle of a three-row array, and pmos_diffpair for the amplifier. The array is counted at the npn13G2 site pitch (5.8 x 6.21 um, shared substrate rings) with a full ring of dummy units and the edge that hbt_pair's ring and trunks add, in the squarest grid of even columns and rows. Allowances cover the amplifier's load, the output stage, the cascodes, the start-up circuit, the compensation and 10 % for routing.
+Area is measured on cells that the package's generators draw for the candidate: the gain string by the rppd_string generator at the candidate's counts, the collector mirror by the MOS generator with the reference unit in the middle of a three-row array, and pmos_diffpair for the amplifier. The array is counted at the npn13G2 site pitch (5.8 x 6.21 um, shared substrate rings) with a full ring of dummy units and the edge that hbt_pair's ring and trunks add, in the squarest grid of even columns and rows. Allowances cover the amplifier's load, the output stage, the cascodes, the tail sink, the start-up circuit, the compensation and 10 % for routing.
 
-The supply current at 27 °C is the tail current, the string current and allowances for the amplifier, the output stage, the bias branches and the start-up circuit. The collector column is checked at ss, 125 °C and 3.0 V: what is left for VCE after VE, the cascode's saturation voltage, the mirror's VSG and its saturation voltage must be at least 0.4 V, the card's fitted range. The tail sink must find its saturation voltage below VE at ss and −40 °C. A saturation voltage is taken as twice ID/gm, but never under four thermal voltages.
+The supply current at 27 °C is the tail current, the string current and allowances for the amplifier, the output stage, the bias branches and the start-up circuit. The collector column is checked at ss, 125 °C and 3.0 V: what is left for VCE after VE, the cascode's saturation voltage, the mirror's VSG and its saturation voltage must be at least 0.4 V, the card's fitted range. The tail sink must find its saturation voltage below VE at ss and −40 °C. The cascodes and the tail sink are counted as one sg13_hv_nmos of W 40 um and L 2 um for each mirror unit, each at IC1, because a single device at the whole current needs too much voltage at these points. A saturation voltage is taken as twice ID/gm, but never under four thermal voltages.
 
 The three planted faults of the slope row are computed on the same model: pair_ratio_9 moves a tenth of Q1's units to the dummies while IC1 stays, r3_plus_10pct raises R3 by 10 %, and mirror_unit_removed lowers m by one. Each must push the slope out of its row at every corner.
 
@@ -39,13 +39,13 @@ The start-up benches run one 2 ms transient per point, and their time grows with
 
 ### Sweep
 
-The sweep covers N2 from 32 to 256 units in steps of 8 and N1 from 1 to 6 times N2, both multiples of 4 so that the four quadrants of the array carry equal shares. m runs over 4 to 14 and is even, so that the output units sit symmetric about the one reference unit in the middle of the mirror. IC1 is 2, 3, 4, 5 or 6 uA, the mirror unit W 10, 20, 30 or 40 um at L = 10 um, R3 holds 2, 4 or 6 rppd units, R2 0 or 2, and the rsil share of R3 runs from 0 to 20 % in steps of 0.5 %. An array is dropped before the slope model runs when its area with the least string, the least mirror and the allowances breaks the area row, when its start-up run breaks the time limit, or when its tail current breaks the supply row. For each array and current, every combination of R3, R2 and share is screened for slope and linearity at the five corners, and the two with the lowest deviation for each R3 and R2 are assessed in full with every mirror unit. Candidates are ranked by the number of broken constraints, then by the number of thin margins, then by σ and then by area. A margin is thin when the slope, or a fault's slope, lies within 1 % of the row's edge, or the deviation within 0.05 K of its limit, because the schematic must agree with the study only that closely. The sweep stops early once six designs without a broken constraint or a thin margin have a σ below the lower bound (the array term and 0.9 of the best mirror term) of every array left.
+The sweep covers N2 from 32 to 256 units in steps of 8 and N1 from 1 to 6 times N2, both multiples of 4 so that the four quadrants of the array carry equal shares. m runs over 4 to 14 and is even, so that the output units sit symmetric about the one reference unit in the middle of the mirror. IC1 is 2, 3, 4, 5 or 6 uA, the mirror unit W 10, 20, 30 or 40 um at L = 10 um, R3 holds 2, 4 or 6 rppd units, R2 0 or 2, and the rsil share of R3 runs from 0 to 20 % in steps of 0.5 %. An array is dropped before the slope model runs when its area with the least string, the least mirror and the allowances breaks the area row, when its start-up run breaks the time limit, or when its tail current breaks the supply row. For each array and current, every combination of R3, R2 and share is screened for its slope, its linearity and the slopes of the three faults at the five corners. For each R3 and R2, the two options with the fewest thin margins, and then the widest least margin, are assessed in full with every mirror unit. Candidates are ranked by the number of broken constraints, then by the number of thin margins, then by σ and then by area. A margin is thin when the slope, or a fault's slope, lies within 1 % of the row's edge, or the deviation within 0.05 K of its limit, because the schematic must agree with the study only that closely. The sweep stops early once six designs without a broken constraint or a thin margin have a σ below the lower bound (the array term and 0.9 of the best mirror term) of every array left.
 
 ### Choice
 
-The area row decides the design. An array of 780 units, as the plan first estimated, leaves no room for the rest, and the 16 candidates that hold every constraint have between 396 and 512 active units (the sweep result below). The chosen design has N1 = 384 and N2 = 96 with m = 14, so r = 56, at IC1 = 3 uA (7.8 nA a Q1 unit and 0.44 uA a Q2 unit). Its gain string is R2 = 2, R3 = 2 and R4 = 22 rppd units with 11.5 % of R3 in a 1 x 78.03 um rsil segment, and its collector mirror units are W 30 um, L 10 um in four fingers. The σ of the reading comes to 0.964 K, so the error_3sigma row (1.0 K) holds in the model with 3.6 % of margin, but the plan's aim of 0.8 K is missed. The array term (0.882 K) dominates, and a smaller string or mirror would gain little. With a true σ of 0.964 K, a 40-sample draw reads above 1.0 K about once in three, so the row stays on signoff/pending until the drawn block is measured over several seeds.
+The area row decides the design. An array of 780 units, as the plan first estimated, leaves no room for the rest, and the 26 candidates that hold every constraint have between 384 and 512 active units (the sweep result below). The chosen design has N1 = 384 and N2 = 96 with m = 14, so r = 56, at IC1 = 3 uA (7.8 nA a Q1 unit and 0.44 uA a Q2 unit). Its gain string is R2 = 2, R3 = 2 and R4 = 22 rppd units with 11.5 % of R3 in a 1 x 78.03 um rsil segment, and its collector mirror units are W 20 um, L 10 um in two fingers. The σ of the reading comes to 0.965 K, so the error_3sigma row (1.0 K) holds in the model with 3.5 % of margin, but the plan's aim of 0.8 K is missed. The array term (0.882 K) dominates, and a smaller string or mirror would gain little. With a true σ of 0.965 K, a 40-sample draw reads above 1.0 K about once in three, so the row stays on signoff/pending until the drawn block is measured over several seeds.
 
-None of the candidates without a broken constraint keeps every slope margin outside the 1 % agreement. The chosen design's slope at ss and sf is 3.923 mV/K, 0.003 mV/K inside the row, and mirror_unit_removed moves the slope at ff and fs to 3.910 mV/K, 0.010 mV/K below it. The even steps of R4 against a 2-unit R3 are about 8 % of the gain apart, so the rsil share both trims the gain and corrects the curvature, and the schematic can trim the rsil length to recentre the slope. Its next two candidates are N1 = 384, N2 = 96 at m = 12 and IC1 = 4 uA (0.979 K), and N1 = 320, N2 = 128 at m = 14 (0.979 K).
+None of the candidates without a broken constraint keeps every slope margin outside the 1 % agreement. The chosen design's slope at ss and sf is 3.923 mV/K, 0.003 mV/K inside the row, and mirror_unit_removed moves the slope at ff and fs to 3.910 mV/K, 0.010 mV/K below it. The even steps of R4 against a 2-unit R3 are about 8 % of the gain apart, so the rsil share both trims the gain and corrects the curvature, and the schematic can trim the rsil length to recentre the slope. The next candidate, the same array at IC1 = 4 uA with W 30 um mirror units, reaches 0.962 K, but it leaves 2.4 uA of the supply row and 266 um2 of the area row. Candidates within 0.01 K of each other are ranked by their margins, least first, so the design with room in every constraint is chosen.
 
 The figures below were printed by `orach-tiles size ptat` on the committed tables.
 
@@ -55,10 +55,10 @@ The figures below were printed by `orach-tiles size ptat` on the committed table
 
 | count | value |
 |---|---|
-| candidates assessed in full | 115613 |
-| without a broken constraint | 16 |
+| candidates assessed in full | 110158 |
+| without a broken constraint | 26 |
 | of those, without a thin margin | 0 |
-| active array units of those without a broken constraint | 396 to 512 |
+| active array units of those without a broken constraint | 384 to 512 |
 
 ### Chosen design
 
@@ -71,11 +71,11 @@ The figures below were printed by `orach-tiles size ptat` on the committed table
 | Q1 collector current, all units (IC1) | 3 uA |
 | Q1 unit current | 7.81 nA |
 | Q2 unit current | 437.50 nA |
-| collector mirror unit | sg13_hv_pmos W 30 um, L 10 um, 4 fingers |
+| collector mirror unit | sg13_hv_pmos W 20 um, L 10 um, 2 fingers |
 | R2, R3, R4 in rppd units | 2, 2, 22 |
 | rsil in R3 | W 1 um, L 78.03 um, 11.5 % of R3 |
 | gain (R2 + R3 + R4) / R3 at 27 C | 11.6200 |
-| array sites with the dummy ring | 572 |
+| array grid, active sites and with the dummy ring | 24 x 20, 26 x 22 |
 
 ### Slope and linearity
 
@@ -92,10 +92,10 @@ The figures below were printed by `orach-tiles size ptat` on the committed table
 | term | sigma (K) |
 |---|---|
 | array | 0.882 |
-| mirror | 0.145 |
+| mirror | 0.149 |
 | amplifier | 0.000 |
 | string | 0.361 |
-| total | 0.964 |
+| total | 0.965 |
 | the study's aim | 0.800 |
 
 ### Area
@@ -104,7 +104,7 @@ The figures below were printed by `orach-tiles size ptat` on the committed table
 |---|---|
 | array | 22789 |
 | string | 4182 |
-| mirror | 8624 |
+| mirror | 5851 |
 | amplifier | 1318 |
 | amplifier load | 1500 |
 | output stage | 800 |
@@ -112,8 +112,8 @@ The figures below were printed by `orach-tiles size ptat` on the committed table
 | tail sink | 1500 |
 | start-up | 600 |
 | compensation | 2400 |
-| routing | 4521 |
-| total | 49734 |
+| routing | 4244 |
+| total | 46684 |
 
 ### Supply current at 27 C
 
@@ -132,8 +132,8 @@ The figures below were printed by `orach-tiles size ptat` on the committed table
 | point | V |
 |---|---|
 | VE at ss, 125 C | 0.992 |
-| VSG of the mirror unit at ss, 125 C | 0.897 |
-| VCE left for the npn13G2 at ss, 125 C, 3.0 V | 0.608 |
+| VSG of the mirror unit at ss, 125 C | 0.978 |
+| VCE left for the npn13G2 at ss, 125 C, 3.0 V | 0.456 |
 | VE at ss, -40 C | 0.148 |
 | VE less the tail's saturation voltage at ss, -40 C | 0.061 |
 
@@ -151,10 +151,10 @@ The figures below were printed by `orach-tiles size ptat` on the committed table
 |---|---|---|---|---|
 | slope at the worst corner | 3.923 mV/K | 3.920 to 4.080 mV/K | 0.003 mV/K | thin |
 | deviation from the line at the worst corner | 0.433 K | at most 0.500 K | 0.067 K | holds |
-| sigma of the reading at 27 C | 0.964 K | at most 1.000 K | 0.036 K | holds |
+| sigma of the reading at 27 C | 0.965 K | at most 1.000 K | 0.035 K | holds |
 | supply current at 27 C | 82.6 uA | at most 100.0 uA | 17.4 uA | holds |
-| area | 49734 um2 | at most 50000 um2 | 266 um2 | holds |
-| VCE left at ss, 125 C, 3.0 V | 0.608 V | at least 0.400 V | 0.208 V | holds |
+| area | 46684 um2 | at most 50000 um2 | 3316 um2 | holds |
+| VCE left at ss, 125 C, 3.0 V | 0.456 V | at least 0.400 V | 0.056 V | holds |
 | tail sink headroom at ss, -40 C | 0.061 V | at least 0.000 V | 0.061 V | holds |
 | VCE of every npn13G2 as designed | 1.00 V | at most 1.60 V | 0.60 V | holds |
 | one 2 ms start-up transient | 9.3 s | at most 20.0 s | 10.7 s | holds |
@@ -166,11 +166,11 @@ The figures below were printed by `orach-tiles size ptat` on the committed table
 
 | rank | N1 | N2 | m | IC1 (uA) | mirror W (um) | R2/R3/R4 | rsil (%) | sigma (K) | area (um2) | supply (uA) | deviation (K) | broken | thin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| chosen | 384 | 96 | 14 | 3 | 30 | 2/2/22 | 11.5 | 0.964 | 49734 | 82.6 | 0.433 | none | slope, mirror_unit_removed |
-| 1 | 384 | 96 | 12 | 4 | 30 | 2/2/22 | 9.5 | 0.979 | 49734 | 89.2 | 0.428 | none | slope, mirror_unit_removed |
+| chosen | 384 | 96 | 14 | 3 | 20 | 2/2/22 | 11.5 | 0.965 | 46684 | 82.6 | 0.433 | none | slope, mirror_unit_removed |
+| 1 | 384 | 96 | 14 | 4 | 30 | 2/2/22 | 11.5 | 0.962 | 49734 | 97.6 | 0.413 | none | slope, mirror_unit_removed |
 | 2 | 320 | 128 | 14 | 4 | 30 | 2/2/24 | 8.5 | 0.979 | 48717 | 95.6 | 0.448 | none | slope, mirror_unit_removed |
-| 3 | 304 | 152 | 14 | 4 | 30 | 2/2/26 | 9.0 | 0.990 | 49813 | 94.2 | 0.402 | none | slope, mirror_unit_removed |
-| 4 | 352 | 88 | 14 | 3 | 40 | 2/2/22 | 11.5 | 1.000 | 49890 | 82.6 | 0.391 | none | slope, mirror_unit_removed |
-| 5 | 364 | 104 | 14 | 4 | 30 | 0/2/24 | 9.5 | 0.959 | 49171 | 97.3 | 0.398 | none | slope, pair_ratio_9, mirror_unit_removed |
+| 3 | 384 | 96 | 12 | 4 | 30 | 2/2/22 | 9.5 | 0.979 | 49734 | 89.2 | 0.428 | none | slope, mirror_unit_removed |
+| 4 | 304 | 152 | 14 | 4 | 30 | 2/2/26 | 9.0 | 0.990 | 49813 | 94.2 | 0.402 | none | slope, mirror_unit_removed |
+| 5 | 352 | 88 | 14 | 3 | 40 | 2/2/22 | 11.5 | 1.000 | 49890 | 82.6 | 0.391 | none | slope, mirror_unit_removed |
 
 <!-- end of the generated tables -->
