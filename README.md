@@ -29,7 +29,7 @@ Without ../shared, `signoff lock` prints LOCK N/A and exits 0, so such a run say
 sign-off verdicts:
 signoff/tiles.toml: SIGNOFF OPEN tiles (not signed off): ...
     tiles:lvs:ptap_ring             tool: ...
-signoff/pending: 48 more rows, of configurations not run here and parts not built yet
+signoff/pending: 46 more rows, of configurations not run here and parts not built yet
 ```
 
 Only SIGNOFF PASS signs a configuration off. When a run fails, make adds its own error line after these lines. The full output of each run is kept in build/signoff-runs/CONFIG.log. CI (.ci/run) prints the whole pending list and then makes the same targets.
@@ -77,6 +77,8 @@ The states are those of `signoff run signoff/tiles.toml` and `orach-tiles check`
 | `orach-tiles check GDS ... [--table CELL]` | matching check: unit sites and their terminals, centroids, dummy counts, orientation, ports and guard rings (doc/matching.md) |
 | `orach-tiles margins GDS ...` | margins against LU.b (tie distance) and the wide-metal spaces M1.e, M1.f, Mn.e, Mn.f and TM2.bR (doc/rule_margins.md) |
 | `orach-tiles size ptat [--write \| --check]` | the PTAT front end's sizing study: prints the chosen design, its error budget and every margin (doc/ptat_frontend.md); `--write` rewrites the datasheet's generated tables and src/orach_tiles/sizing/ptat_design.toml, `--check` fails when they differ, and `make check` runs it so |
+| `python scripts/ptat_core_deck.py [DESIGN]` | writes the chosen core's decks, benches/ptat_core.sp and benches/ptat_core_mc.sp, from src/orach_tiles/sizing/ptat_design.toml |
+| `python scripts/ptat_second_opinion.py [DESIGN]` | runs those decks at the five corners and over seeds 1 to 4 and holds them to the study (doc/ptat_second_opinion.md); exit 1 when a figure misses its bound, 2 when a run fails |
 | `python scripts/ptat_terms.py` | writes the study's measured spread terms (src/orach_tiles/sizing/data/terms.toml) from benches/unit_spread.sp and benches/mos_terms.sp |
 | `python scripts/ptat_data.py COMMAND` | writes one of the PTAT sizing study's device tables in src/orach_tiles/sizing/data/ from ngspice benches of the kit's cards (`--help` lists them) |
 | `python scripts/ptat_figures.py` | prints the headline figures of those tables |

@@ -174,3 +174,11 @@ The figures below were printed by `orach-tiles size ptat` on the committed table
 | 5 | 352 | 88 | 14 | 3 | 40 | 2/2/22 | 11.5 | 1.000 | 49890 | 82.6 | 0.391 | none | slope, mirror_unit_removed |
 
 <!-- end of the generated tables -->
+
+## Second opinions
+
+Three checks stand beside the study. tests/test_sizing.py works the budget out by hand at one candidate (N1 = 384, N2 = 96, m = 8, IC1 = 4 uA): the array term from 2.661 mV per instance, the mirror term by Pelgrom's law from the MOS table's ID/gm and nf VT, and the string term from the units' spread, each within 1 to 3 % of the study. The same file holds the collector leakage to a hand calculation at 3.2 nA a Q1 unit and r = 44, where the table's ΔVBE at 125 °C rises by nf VT IL / I1 within 5 %.
+
+The chosen core was also simulated with its devices. scripts/ptat_core_deck.py writes benches/ptat_core.sp and benches/ptat_core_mc.sp from the design file: all 480 npn13G2 units as instances of their own, the 15 mirror units as sg13_hv_pmos devices and the string as rppd and rsil devices, with the collectors held 1 V above the emitters and a bench current sink as the tail. VPTAT is swept through a window about the study's line, and the loop's answer is where the output units' current meets Q2's collector current. A behavioural source that closes the loop, as benches/pair.sp does, lost the first solve of the large array, so the sweep stands in for it. Self-heating is off in the units of these decks (selft = 0), because with it on the solver lost the array at some temperature steps. At 27 °C it moves ΔVBE by 7.3 uV (VPTAT by 0.021 K), which the study's table includes.
+
+`python3 scripts/ptat_second_opinion.py` runs both decks in ngspice with the corner sections and the seed numbering that signoff uses, at the five corners and over 40 mismatch samples on each of seeds 1 to 4, and writes doc/ptat_second_opinion.md. The bench's slope is 0.047 to 0.049 % above the study's at every corner (bound 1 %), its deviation within 0.007 K (bound 0.05 K), and its σ of the array and string terms 5.7 % and 2.3 % below the study's, pooled over the 160 samples (bound 20 %). The σ of the reading over the 160 samples is 0.912 K against the study's 0.965 K. `signoff sim` can't run these decks, because signoff refuses a bench that instantiates none of its configuration's cells, and the core is no cell yet.
