@@ -39,13 +39,13 @@ The start-up benches run one 2 ms transient per point, and their time grows with
 
 ### Sweep
 
-The sweep covers N2 from 32 to 256 units in steps of 8 and N1 from 1 to 6 times N2, both multiples of 4 so that the four quadrants of the array carry equal shares. m runs over 4 to 14 and is even, so that the output units sit symmetric about the one reference unit in the middle of the mirror. IC1 is 2, 3, 4, 5 or 6 uA, the mirror unit W 10, 20, 30 or 40 um at L = 10 um, R3 holds 2, 4 or 6 rppd units, R2 0 or 2, and the rsil share of R3 runs from 0 to 20 % in steps of 0.5 %. An array is dropped before the slope model runs when its area with the least string, the least mirror and the allowances breaks the area row, when its start-up run breaks the time limit, or when its tail current breaks the supply row. For each array and current, every combination of R3, R2 and share is screened for its slope, its linearity and the slopes of the three faults at the five corners. For each R3 and R2, the two options with the fewest thin margins, and then the widest least margin, are assessed in full with every mirror unit. Candidates are ranked by the number of broken constraints, then by the number of thin margins, then by σ and then by area. A margin is thin when the slope, or a fault's slope, lies within 1 % of the row's edge, or the deviation within 0.05 K of its limit, because the schematic must agree with the study only that closely. The sweep stops early once six designs without a broken constraint or a thin margin have a σ below the lower bound (the array term and 0.9 of the best mirror term) of every array left.
+The sweep covers N2 from 32 to 256 units in steps of 8 and N1 from 1 to 6 times N2, both multiples of 4 so that the four quadrants of the array carry equal shares. m runs over 4 to 14 and is even, so that the output units sit symmetric about the one reference unit in the middle of the mirror. IC1 is 2, 3, 4, 5 or 6 uA, the mirror unit W 10, 20, 30 or 40 um at L = 10 um, R3 holds 2, 4 or 6 rppd units, R2 0 or 2, and the rsil share of R3 runs from 0 to 20 % in steps of 0.5 %. An array is dropped before the slope model runs when its area with the least string, the least mirror and the allowances breaks the area row, when its start-up run breaks the time limit, or when its tail current breaks the supply row. For each array and current, every combination of R3, R2 and share is screened for its slope, its linearity and the slopes of the three faults at the five corners. For each R3 and R2, the two options with the fewest thin margins, and then the widest least margin, are assessed in full with every mirror unit. Candidates are ranked by the number of broken constraints, then by the number of thin margins, then by σ in steps of 0.01 K, and then by their margins, each as a share of its limit and the least first. A margin is thin when the slope, or a fault's slope, lies within 1 % of the row's edge, or the deviation within 0.05 K of its limit, because the schematic must agree with the study only that closely. The sweep stops early once six designs without a broken constraint or a thin margin have a σ below the lower bound (the array term and 0.9 of the best mirror term) of every array left.
 
 ### Choice
 
 The area row decides the design. An array of 780 units, as the plan first estimated, leaves no room for the rest, and the 26 candidates that hold every constraint have between 384 and 512 active units (the sweep result below). The chosen design has N1 = 384 and N2 = 96 with m = 14, so r = 56, at IC1 = 3 uA (7.8 nA a Q1 unit and 0.44 uA a Q2 unit). Its gain string is R2 = 2, R3 = 2 and R4 = 22 rppd units with 11.5 % of R3 in a 1 x 78.03 um rsil segment, and its collector mirror units are W 20 um, L 10 um in two fingers. The σ of the reading comes to 0.965 K, so the error_3sigma row (1.0 K) holds in the model with 3.5 % of margin, but the plan's aim of 0.8 K is missed. The array term (0.882 K) dominates, and a smaller string or mirror would gain little. With a true σ of 0.965 K, a 40-sample draw reads above 1.0 K about once in three, so the row stays on signoff/pending until the drawn block is measured over several seeds.
 
-None of the candidates without a broken constraint keeps every slope margin outside the 1 % agreement. The chosen design's slope at ss and sf is 3.923 mV/K, 0.003 mV/K inside the row, and mirror_unit_removed moves the slope at ff and fs to 3.910 mV/K, 0.010 mV/K below it. The even steps of R4 against a 2-unit R3 are about 8 % of the gain apart, so the rsil share both trims the gain and corrects the curvature, and the schematic can trim the rsil length to recentre the slope. The next candidate, the same array at IC1 = 4 uA with W 30 um mirror units, reaches 0.962 K, but it leaves 2.4 uA of the supply row and 266 um2 of the area row. Candidates within 0.01 K of each other are ranked by their margins, least first, so the design with room in every constraint is chosen.
+None of the candidates without a broken constraint keeps every slope margin outside the 1 % agreement. The chosen design's slope at ss and sf is 3.923 mV/K, 0.003 mV/K inside the row, and mirror_unit_removed moves the slope at ff and fs to 3.910 mV/K, 0.010 mV/K below it. The even steps of R4 against a 2-unit R3 are about 8 % of the gain apart, so the rsil share both trims the gain and corrects the curvature, and the schematic can trim the rsil length to recentre the slope. The simulated core (second opinions, below) reads 0.05 % above the study's slope at every corner, so both margins hold there, with little room for what the drawn block adds. The next candidate, the same array at IC1 = 4 uA with W 30 um mirror units, reaches 0.962 K, but it leaves 2.4 uA of the supply row and 266 um2 of the area row. Candidates within 0.01 K of each other are ranked by their margins, so the design with room in every constraint is chosen.
 
 The figures below were printed by `orach-tiles size ptat` on the committed tables.
 
