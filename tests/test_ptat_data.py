@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from orach_tiles.sizing import tables
+from orach_tiles.tech import RULES
 from orach_tiles.sizing.tables import TableError
 from spice import MODELS, simulate
 
@@ -168,8 +169,7 @@ def test_rsil_body_and_heads_separate(resistors):
 
 
 def test_rsil_width_is_inside_the_kit_and_the_rules():
-    rules = ROOT.parent / "shared" / "reference" / "ihp-sg13g2-layout-rules.txt"
-    least = float(re.search(r"^\s*Rsil\.a\s+Min\. GatPoly width\s+([0-9.]+)", rules.read_text(), re.M).group(1))
+    least = RULES["Rsil.a"]
     widths = {width for device, width, _ in tables.RESISTORS if device == "rsil"}
     assert widths == {1} and least == 0.5 and min(widths) >= least
 
