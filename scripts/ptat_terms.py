@@ -11,7 +11,7 @@ from orach_tiles.spice import simulate
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "src" / "orach_tiles" / "sizing" / "data" / "terms.toml"
 
-# pmos_diffpair's offset sigma, pooled over seeds 1 to 12 of 40 samples (doc/mos_primitives.md); too slow to rerun here
+# pmos_diffpair's offset sigma, pooled over seeds 1 to 12 of 40 samples (the MOS datasheet, Mismatch spread)
 AMPLIFIER_OFFSET_MV = 0.494
 AMPLIFIER_SOURCE = "signoff sim signoff/tiles.toml pdiff --corner tt --samples 40 --seed N, N = 1 to 12, pooled"
 
