@@ -22,12 +22,13 @@ RUNS = ROOT / "build" / "ptat_second_opinion"
 REPORT = ROOT / "doc" / "ptat_second_opinion.md"
 BENCHES = ROOT / "benches"
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
+BOLTZMANN = ptat.BOLTZMANN
+CHARGE = ptat.CHARGE
 READING_SLOPE = 4.00e-3
 
-SLOPE_AGREEMENT = 0.01
-LINEARITY_AGREEMENT = 0.05
+# the study counts a margin as thin inside the bounds that the core must hold
+SLOPE_AGREEMENT = ptat.SLOPE_AGREEMENT
+LINEARITY_AGREEMENT = ptat.LINEARITY_AGREEMENT
 SIGMA_AGREEMENT = 0.20
 
 # signoff's own header for a run, so that the draws are those of `signoff sim --seed N`

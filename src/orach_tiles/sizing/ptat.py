@@ -422,6 +422,17 @@ def solve_r4(data, limits, sides, r2, r3, share):
     return (limits.target * 1e-3 - base) / step
 
 
+def planted(data, corner, fault, array, side, unit, rsil, r2, r3, r4):
+    """VPTAT over temperature with one planted fault; array is (n1, n2, m, IC1)."""
+    n1, n2, m, ic1 = array
+    if fault == "pair_ratio_9":
+        # a tenth of Q1's units become dummies and carry none of IC1
+        side = core(data, corner["hbt"], n1 - round(n1 / 10), n2, m, ic1)
+    elif fault == "mirror_unit_removed":
+        side = core(data, corner["hbt"], n1, n2, m - 1, ic1)
+    return vptat(side, unit, rsil, r2, r3, r4, r3_scale=1.1 if fault == "r3_plus_10pct" else 1.0)[0]
+
+
 def corners(data, limits, c, length):
     """Slope, linearity and fault figures of the string side at every corner; they do not depend on the mirror unit."""
     key = (c.n1, c.n2, c.m, c.ic1, c.r2, c.r3, c.r4, c.rsil_share)
@@ -451,14 +462,9 @@ def corners(data, limits, c, length):
         plain_slope, plain_residual = line_fit(temps, plain)
         inl_plain[name] = plain_residual / plain_slope
 
-        # pair_ratio_9: a tenth of Q1's units become dummies and carry none of IC1
-        fewer = c.n1 - round(c.n1 / 10)
-        faulted, _ = vptat(core(data, corner["hbt"], fewer, c.n2, c.m, c.ic1), unit, rsil, c.r2, c.r3, c.r4)
-        faults["pair_ratio_9"][name] = 1000 * line_fit(temps, faulted)[0]
-        faulted, _ = vptat(side, unit, rsil, c.r2, c.r3, c.r4, r3_scale=1.1)
-        faults["r3_plus_10pct"][name] = 1000 * line_fit(temps, faulted)[0]
-        faulted, _ = vptat(core(data, corner["hbt"], c.n1, c.n2, c.m - 1, c.ic1), unit, rsil, c.r2, c.r3, c.r4)
-        faults["mirror_unit_removed"][name] = 1000 * line_fit(temps, faulted)[0]
+        for fault in FAULTS:
+            output = planted(data, corner, fault, (c.n1, c.n2, c.m, c.ic1), side, unit, rsil, c.r2, c.r3, c.r4)
+            faults[fault][name] = 1000 * line_fit(temps, output)[0]
 
     data.corners[key] = (sides, slope, inl, inl_plain, level, base_term, emitter, faults)
     return data.corners[key]
@@ -566,7 +572,7 @@ def judge(limits, result):
     return result
 
 
-def screen(data, limits, sides, faulted, keep=2):
+def screen(data, limits, sides, array, keep=2):
     """String options (r2, r3, share, r4) whose slope, linearity and fault slopes hold at every corner.
 
     For each R3 and R2 the few with the fewest thin margins, then the widest least margin, are kept.
@@ -596,10 +602,7 @@ def screen(data, limits, sides, faulted, keep=2):
                 inside = np.minimum(inside, np.minimum(slope - low, high - slope) / limits.target)
                 worst_inl = np.maximum(worst_inl, residual / fitted)
                 for fault in FAULTS:
-                    if fault == "r3_plus_10pct":
-                        output, _ = vptat(sides[name], unit, rsil, r2, r3, options, r3_scale=1.1)
-                    else:
-                        output, _ = vptat(faulted[fault][name], unit, rsil, r2, r3, options)
+                    output = planted(data, corner, fault, array, sides[name], unit, rsil, r2, r3, options)
                     slope = 1000 * line_fit(data.temps, output)[0]
                     caught[fault] = np.minimum(caught[fault], np.maximum(low - slope, slope - high) / limits.target)
 
@@ -664,13 +667,9 @@ def sweep(data, limits, keep=PICKED):
         if len(best) >= keep and bound > best[keep - 1]:
             break
         sides = {name: core(data, corner["hbt"], n1, n2, m, ic1) for name, corner in limits.corners.items()}
-        faulted = {"pair_ratio_9": {name: core(data, corner["hbt"], n1 - round(n1 / 10), n2, m, ic1)
-                                    for name, corner in limits.corners.items()},
-                   "mirror_unit_removed": {name: core(data, corner["hbt"], n1, n2, m - 1, ic1)
-                                           for name, corner in limits.corners.items()}}
         assessed = []
         drawn = array_area(n1 + n2)[0] + sum(AREA_ALLOWANCE.values()) + amplifier_area()
-        for r2, r3, share, r4 in screen(data, limits, sides, faulted):
+        for r2, r3, share, r4 in screen(data, limits, sides, (n1, n2, m, ic1)):
             for width, fingers in MIRROR_UNITS:
                 least = drawn + string_area(r2, r3, r4) + mirror_area(m, width, fingers)
                 if (1 + ROUTING_SHARE) * least > limits.area:
