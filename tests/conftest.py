@@ -81,9 +81,14 @@ def draw_ring(top, extent, gap):
     text(top, "VSS", (outer[0] + outer[2]) / 2, (outer[1] + inner[1]) / 2)
 
 
-def build_case(name, folder):
-    """Draws tests/cases/NAME.toml with the real leaf; returns the GDS path and the table to check it with."""
+def build_case(name, folder, pattern=None):
+    """Draws tests/cases/NAME.toml with the real leaf; returns the GDS path and the table to check it with.
+
+    A pattern given here takes the place of the case's own, for arrays too large to write out.
+    """
     case = load_case(name)
+    if pattern is not None:
+        case["pattern"] = pattern
     layout = db.Layout()
     layout.dbu = DBU
     ensure_layers(layout)
@@ -93,6 +98,7 @@ def build_case(name, folder):
     collector, base, emitter = terminals["collector"], terminals["base"], terminals["emitter"]
     moves = {tuple(move["site"]): (move.get("dx", 0.0), move.get("dy", 0.0)) for move in case.get("move", [])}
     turns = {tuple(turn["site"]): TURNS[turn["to"]] for turn in case.get("turn", [])}
+    ties = {tuple(tie["site"]): tie["net"] for tie in case.get("tie", [])}
 
     # unit sites, rows from the bottom
     extent = db.Box()
@@ -109,7 +115,7 @@ def build_case(name, folder):
             if letter == "D":
                 tie = turn * box(emitter[0], base[1], emitter[2], collector[3])
                 rect(top, "Metal1", tie.left * DBU, tie.bottom * DBU, tie.right * DBU, tie.top * DBU)
-                text(top, "VSS", x, y)
+                text(top, ties.get((column, row), "VSS"), x, y)
             else:
                 heights = {COLLECTORS[letter]: (collector[1] + collector[3]) / 2,
                            BASES[letter]: (base[1] + base[3]) / 2, "E": 0.0}
@@ -491,7 +497,9 @@ def build_cmim_case(name, folder):
 
 @pytest.fixture
 def case(leaf, tmp_path):
-    def build(name):
+    def build(name, pattern=None):
+        if pattern is not None:
+            return build_case(name, tmp_path, pattern)
         found = load_case(name)
         if "cell" in found:
             return build_cell_case(name, tmp_path)

@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from orach_tiles.build import write_cell
-from orach_tiles.checks.matching import Drawing, Report, agreed_centre, capacitor_sites, grown_inside, main
+from orach_tiles.checks.matching import (Drawing, Report, agreed_centre, capacitor_sites, grown_inside, main,
+                                         table_errors)
 
 
 def check(built, capsys):
@@ -771,3 +772,160 @@ def test_missing_passive_file_fails(case, tmp_path, capsys, name):
     _, table = case(name)
     assert main([str(tmp_path / "absent.gds")], table=table) == 2
     assert capsys.readouterr().out.endswith(f"MATCHING REFUSED {tmp_path / 'absent.gds'}\n")
+
+
+# HBT dummy ring cases
+#
+# hbt_ring draws 6 x 6 leaves at a pitch of 5.8 um by 6.21 um, so the array centroid is (14.5, 15.525). Q2
+# holds the inner sites (2, 1), (4, 2), (1, 3) and (3, 4) (column, row), Q1 the other twelve inner sites,
+# both point-symmetric about the centroid, and the twenty sites around them are dummies on VSS.
+
+
+def test_hbt_dummy_ring_passes(case, capsys):
+    code, out = check(case("hbt_ring"), capsys)
+    assert "hbt_ring: 20 ring dummies on the outer ring of the array\n" in out
+    assert "Q1 active centroid (14.500, 15.525) um over 12 units, error 0.000 um" in out
+    assert "Q2 active centroid (14.500, 15.525) um over 4 units, error 0.000 um" in out
+    assert code == 0, out
+
+
+def test_hbt_ring_dummy_missing_fails(case, capsys):
+    # without (0, 2): x = 36 x 14.5 / 35 = 14.914, y = (36 x 15.525 - 2 x 6.21) / 35 = 15.614
+    code, out = check(case("hbt_ring_dummy_missing"), capsys)
+    assert "FAIL 19 ring dummies on the outer ring of the array, table states 20" in out
+    assert "array centroid (14.914, 15.614) um over 35 sites" in out
+    assert "FAIL the array centroid is off the centroid that every device agrees on" in out
+    assert "is no dummy" not in out
+    assert code == 1
+
+
+def test_hbt_unit_on_ring_fails(case, capsys):
+    # Q2 on rows 0, 2, 3 and 4: y = 9 / 4 x 6.21 = 13.9725, 1.5525 um below the array, printed half to even
+    code, out = check(case("hbt_ring_q2_on_ring"), capsys)
+    assert ("FAIL npn13G2 unit at (11.600, 0.000) on the outer ring of the array is no dummy: "
+            "collector on C2, base on B2, emitter on E") in out
+    assert "FAIL 19 ring dummies on the outer ring of the array, table states 20" in out
+    assert "FAIL dummy count: 1 dummy site on VSS, which no device of the table owns" in out
+    assert ("FAIL Q2 active centroid is off the array centroid by (0.000, -1.552) um, "
+            "limit 0.005 um in x and y") in out
+    assert "FAIL Q1" not in out
+    assert code == 1
+
+
+def test_hbt_ring_dummy_on_another_net_fails(case, capsys):
+    code, out = check(case("hbt_ring_dummy_on_vdd"), capsys)
+    assert [line for line in out.splitlines() if ": FAIL" in line] == [
+        "hbt_ring_dummy_on_vdd: FAIL ring dummy at (0.000, 18.630) is on VDD, table states VSS"]
+    assert code == 1
+
+
+@pytest.mark.parametrize("name, stated", [("hbt_ring_table_19", 19), ("hbt_ring_table_21", 21)])
+def test_hbt_ring_count_one_off_the_table_fails(case, capsys, name, stated):
+    code, out = check(case(name), capsys)
+    assert [line for line in out.splitlines() if ": FAIL" in line] == [
+        f"{name}: FAIL 20 ring dummies on the outer ring of the array, table states {stated}"]
+    assert code == 1
+
+
+@pytest.mark.parametrize("name, finding", [
+    ("hbt_ring_table_text", "REFUSED table has ring_dummies 'twenty', not a count of zero or more"),
+    ("hbt_ring_table_negative", "REFUSED table has ring_dummies -1, not a count of zero or more"),
+    ("hbt_ring_table_owned_dummies", "REFUSED table states ring_dummies and Q2 owns dummies on VSS too, "
+                                     "so a dummy on VSS can't be told to the ring or to Q2"),
+    ("hbt_ring_table_with_capacitor", "REFUSED table lists HBTs and capacitors, so its ring_dummies count "
+                                      "can't be given to one array"),
+])
+def test_hbt_ring_table_cannot_be_used(case, capsys, name, finding):
+    code, out = check(case(name), capsys)
+    assert f"{name}: {finding}\n" in out
+    assert out.splitlines()[-1] == f"MATCHING REFUSED {name}" and "MATCHING FAIL" not in out
+    assert code == 2
+
+
+HBT_RING_TABLE = {
+    "devices": {"Q1": {"kind": "hbt", "collector": "C1", "base": "B1", "emitter": "E", "units": 12, "dummies": 0},
+                "Q2": {"kind": "hbt", "collector": "C2", "base": "B2", "emitter": "E", "units": 4, "dummies": 0}},
+    "rings": {"VSS": "ptap"}, "dummy_net": "VSS", "ring_dummies": 20}
+
+
+@pytest.mark.parametrize("changes, errors", [
+    ({}, []),
+    ({"ring_dummies": 0}, []),
+    ({"ring_dummies": True}, ["table has ring_dummies True, not a count of zero or more"]),
+    ({"ring_dummies": 20.0}, ["table has ring_dummies 20.0, not a count of zero or more"]),
+    ({"dummy_net": None}, ["table asks for ring dummies but names no dummy net"]),
+    # dummies that Q2 owns on a net of their own are told from the ring's by their net
+    ({"Q2": {"dummies": 4, "dummy_net": "VDUM"}}, []),
+    ({"Q2": {"dummies": 4, "dummy_net": "VSS"}}, ["table states ring_dummies and Q2 owns dummies on VSS too, "
+                                                  "so a dummy on VSS can't be told to the ring or to Q2"]),
+])
+def test_hbt_ring_table_rules(changes, errors):
+    table = HBT_RING_TABLE | {key: value for key, value in changes.items() if key != "Q2"}
+    table["devices"] = HBT_RING_TABLE["devices"] | {"Q2": HBT_RING_TABLE["devices"]["Q2"] | changes.get("Q2", {})}
+    assert table_errors(table) == errors
+
+
+def test_hbt_table_may_leave_out_ring_dummies():
+    table = {key: value for key, value in HBT_RING_TABLE.items() if key != "ring_dummies"}
+    table["devices"] = HBT_RING_TABLE["devices"] | {"Q2": HBT_RING_TABLE["devices"]["Q2"] | {"dummies": 20}}
+    assert table_errors(table) == []
+
+
+def hbt_array_pattern():
+    """The 26 x 22 sites of hbt_array, rows from the bottom: a ring of dummies around 24 x 20 units.
+
+    Q2 takes the inner sites whose column and row add up to 3 modulo 5, four in each column, which is
+    symmetric about the centre of the array, and Q1 the rest.
+    """
+    rows = []
+    for row in range(22):
+        line = ""
+        for column in range(26):
+            if row in (0, 21) or column in (0, 25):
+                line += "D"
+            else:
+                line += "B" if (column + row) % 5 == 3 else "A"
+        rows.append(line)
+    return rows
+
+
+def replaced(rows, column, row, letter):
+    return [line[:column] + letter + line[column + 1:] if number == row else line for number, line in enumerate(rows)]
+
+
+# hbt_array: array centroid (12.5 x 5.8, 10.5 x 6.21) = (72.5, 65.205) over 572 sites
+
+
+def test_hbt_array_dummy_ring_passes(case, capsys):
+    rows = hbt_array_pattern()
+    assert sum(line.count("A") for line in rows) == 384 and sum(line.count("B") for line in rows) == 96
+    code, out = check(case("hbt_array", rows), capsys)
+    assert "hbt_array: 92 ring dummies on the outer ring of the array\n" in out
+    assert "array centroid (72.500, 65.205) um over 572 sites" in out
+    assert "Q2 active centroid (72.500, 65.205) um over 96 units, error 0.000 um" in out
+    assert code == 0, out
+
+
+def test_hbt_array_q2_unit_moved_onto_ring_fails(case, capsys):
+    # Q2 at (2, 1) swapped with the dummy below it: Q2 y moves by -6.21 / 96 = -0.065 um
+    rows = replaced(replaced(hbt_array_pattern(), 2, 1, "D"), 2, 0, "B")
+    code, out = check(case("hbt_array", rows), capsys)
+    assert [line for line in out.splitlines() if ": FAIL" in line] == [
+        "hbt_array: FAIL npn13G2 unit at (11.600, 0.000) on the outer ring of the array is no dummy: "
+        "collector on C2, base on B2, emitter on E",
+        "hbt_array: FAIL 91 ring dummies on the outer ring of the array, table states 92",
+        "hbt_array: FAIL dummy count: 1 dummy site on VSS, which no device of the table owns",
+        "hbt_array: FAIL Q2 active centroid is off the array centroid by (0.000, -0.065) um, "
+        "limit 0.005 um in x and y"]
+    assert code == 1
+
+
+def test_hbt_array_ring_dummy_missing_fails(case, capsys):
+    # the corner dummy gone: the array moves by (72.5, 65.205) / 571 = (0.127, 0.114) um
+    rows = replaced(hbt_array_pattern(), 0, 0, ".")
+    code, out = check(case("hbt_array", rows), capsys)
+    assert [line for line in out.splitlines() if ": FAIL" in line] == [
+        "hbt_array: FAIL 91 ring dummies on the outer ring of the array, table states 92",
+        "hbt_array: FAIL the array centroid is off the centroid that every device agrees on by (0.127, 0.114) um, "
+        "so a site outside the devices moved it"]
+    assert code == 1

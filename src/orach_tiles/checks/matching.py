@@ -604,7 +604,7 @@ def table_errors(table):
             errors.append(f"table entries {groups[net]} and {name} share {shared}")
         groups[net] = name
 
-    # dummies counted by their place, at the ends of MOS and rppd rows and on the ring of MIM plates
+    # dummies counted by their place, at the ends of MOS and rppd rows and on the ring of MIM plates or HBT units
     kinds = {device.get("kind") for device in table.get("devices", {}).values()}
     for key, nouns in (("end_dummies", {"mos": "MOS devices", "resistor": "resistors"}),
                        ("ring_dummies", {"capacitor": "capacitors"})):
@@ -616,6 +616,8 @@ def table_errors(table):
             errors.append(f"table lists {' and '.join(listed)} but no {key} count of zero or more")
         elif count and not table.get("dummy_net"):
             errors.append(f"table asks for {key.replace('_', ' ')} but names no dummy net")
+    if "hbt" in kinds and "ring_dummies" in table:
+        errors += hbt_ring_errors(table, kinds)
     rings = table.get("rings", {})
     if not isinstance(rings, Mapping):
         errors.append("table rings must map each ring net to its tap (ptap or ntap)")
@@ -623,6 +625,28 @@ def table_errors(table):
         for net, tap in rings.items():
             if tap not in TAPS:
                 errors.append(f"ring {net} has tap {tap}, not ptap or ntap")
+    return errors
+
+
+def hbt_ring_errors(table, kinds):
+    """Why the ring_dummies of a table with HBTs can't be held against their array.
+
+    The key is optional for HBTs, since hbt_pair owns its dummies through Q2. Where it is stated, no device
+    may own dummies on the dummy net as well, because a dummy on the ring could then be counted either way.
+    """
+    count = table["ring_dummies"]
+    if "capacitor" in kinds:
+        return ["table lists HBTs and capacitors, so its ring_dummies count can't be given to one array"]
+    if not isinstance(count, int) or isinstance(count, bool) or count < 0:
+        return [f"table has ring_dummies {count!r}, not a count of zero or more"]
+    dummy_net = table.get("dummy_net")
+    errors = []
+    if count and not dummy_net:
+        errors.append("table asks for ring dummies but names no dummy net")
+    for name, device in table.get("devices", {}).items():
+        if dummy_net and device.get("dummies") and device.get("dummy_net", dummy_net) == dummy_net:
+            errors.append(f"table states ring_dummies and {name} owns dummies on {dummy_net} too, "
+                          f"so a dummy on {dummy_net} can't be told to the ring or to {name}")
     return errors
 
 
@@ -1104,43 +1128,56 @@ def check_resistor_orientation(drawing, report, sites):
                         f"{site.axis}, where the others carry it along {usual}")
 
 
+# sites whose dummies may be counted by their place on the outer ring, with the word for one site
+RING_SITES = {"capacitor": "MIM plate", "hbt": "npn13G2 unit"}
+
+
+def ring_kind(table):
+    """The kind of site whose outer ring holds the ring dummies: HBT units when an HBT table states them."""
+    kinds = {entry["kind"] for entry in table.get("devices", {}).values()}
+    return "hbt" if "hbt" in kinds and "ring_dummies" in table else "capacitor"
+
+
 def check_ring_dummies(drawing, report, table, sites):
-    """Every MIM plate on the outer ring of the array is a dummy on the dummy net, as many as the table states.
+    """Every site on the outer ring of the array is a dummy on the dummy net, as many as the table states.
 
-    A table that states no ring dummies lets active plates stand on the ring.
+    The ring is one of MIM plates, or of npn13G2 units when an HBT table states ring_dummies. A table that
+    states no ring dummies lets active sites stand on the ring.
 
-    A plate is on the ring when it reaches past the inner edge of the outermost plates on any side, so a
-    plate moved by a few grid steps keeps its place.
+    A site is on the ring when it reaches past the inner edge of the outermost sites on any side, so a
+    site moved by a few grid steps keeps its place.
     """
-    plates = [site for site in sites if site.kind == "capacitor"]
-    if not plates:
+    kind = ring_kind(table)
+    members = [site for site in sites if site.kind == kind]
+    if not members:
         return
     expected = table.get("ring_dummies", 0)
     dummy_net = table.get("dummy_net")
-    west = min(site.box.right for site in plates)
-    east = max(site.box.left for site in plates)
-    south = min(site.box.top for site in plates)
-    north = max(site.box.bottom for site in plates)
+    west = min(site.box.right for site in members)
+    east = max(site.box.left for site in members)
+    south = min(site.box.top for site in members)
+    north = max(site.box.bottom for site in members)
 
     bad = 0
     count = 0
-    for site in plates:
+    for site in members:
         box = site.box
         if box.left >= west and box.right <= east and box.bottom >= south and box.top <= north:
             continue
         if site.is_dummy():
             count += 1
             site.device = "ring dummy"
-            net = drawing.name_of(site.nets["top"])
+            net = drawing.name_of(next(iter(site.nets.values())))
             if net != dummy_net:
                 bad += 1
                 report.fail(f"ring dummy at {drawing.where(site)} is on {net or 'an unlabelled net'}, "
                             f"table states {dummy_net}")
         elif site.placed and expected:
             bad += 1
-            top, bottom = (drawing.name_of(site.nets[plate]) or "an unlabelled net" for plate in ("top", "bottom"))
-            report.fail(f"MIM plate at {drawing.where(site)} on the outer ring of the array is no dummy: "
-                        f"top on {top}, bottom on {bottom}")
+            nets = ", ".join(f"{terminal} on {drawing.name_of(site.nets[terminal]) or 'an unlabelled net'}"
+                             for terminal in KINDS[kind].terminals)
+            report.fail(f"{RING_SITES[kind]} at {drawing.where(site)} on the outer ring of the array is no dummy: "
+                        f"{nets}")
     if count != expected:
         bad += 1
         report.fail(f"{counted(count, 'ring dummy', 'ring dummies')} on the outer ring of the array, "

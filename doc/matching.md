@@ -28,10 +28,10 @@ A table names the matched devices of a cell, the nets of their terminals and the
 | dummies | entry | dummy sites that the device owns, end and ring dummies not included |
 | dummy_net | entry or table | the net that every terminal of a dummy is tied to |
 | end_dummies | table | dummy sites at each end of every MOS or rppd row, required when any entry is MOS or a resistor |
-| ring_dummies | table | dummy MIM plates on the outer ring of the array, required when any entry is a capacitor |
+| ring_dummies | table | dummy sites on the outer ring of the array (MIM plates, or npn13G2 units when the entries are HBTs), required when any entry is a capacitor and optional for HBTs |
 | rings | table | each guard ring net with its tap, `ptap` or `ntap` |
 
-No two entries may share the net that groups them (the collector, the drain or the bottom plate), and no two resistors may have the same ends. The ends of a resistor must be two different nets. Top plates may be shared, as on a summing node. A table that breaks any of these rules can't be used, and the file is not judged.
+No two entries may share the net that groups them (the collector, the drain or the bottom plate), and no two resistors may have the same ends. The ends of a resistor must be two different nets. Top plates may be shared, as on a summing node. A table that states ring_dummies for HBTs may list no capacitor, and none of its devices may own dummies on the dummy net (see Ring dummies). A table that breaks any of these rules can't be used, and the file is not judged.
 
 The resistor and capacitor tables take this form.
 
@@ -54,6 +54,20 @@ MATCHING = {
     "rings": {"VSS": "ptap"},
     "dummy_net": "VSS",
     "ring_dummies": 12,
+}
+```
+
+The HBT array hbt_array (24 x 20 units in 26 x 22 sites) will state its ring of dummy units in the same way.
+
+```python
+MATCHING = {
+    "devices": {
+        "Q1": {"kind": "hbt", "collector": "C1", "base": "B1", "emitter": "E", "units": 384, "dummies": 0},
+        "Q2": {"kind": "hbt", "collector": "C2", "base": "B2", "emitter": "E", "units": 96, "dummies": 0},
+    },
+    "rings": {"VSS": "ptap"},
+    "dummy_net": "VSS",
+    "ring_dummies": 92,
 }
 ```
 
@@ -106,7 +120,7 @@ MIM sites need MIM, Metal5, Vmim and TopMetal1.
 
 ## Devices and dummies
 
-A site whose terminals are all on one net is a dummy. MOS and rppd dummies at the ends of rows are end dummies (see Rows and end dummies), and MIM dummies on the outer ring of the array are ring dummies (see Ring dummies). Any other dummy counts for the device whose table entry owns dummies on that net.
+A site whose terminals are all on one net is a dummy. MOS and rppd dummies at the ends of rows are end dummies (see Rows and end dummies). MIM dummies on the outer ring of the array are ring dummies, and so are HBT dummies there when the table states ring_dummies (see Ring dummies). Any other dummy counts for the device whose table entry owns dummies on that net.
 
 An HBT site that is no dummy is given to the device whose collector net it is on, and counts for that device only if its base and emitter are also on the nets that the table names. A MOS finger is given to the device whose drain net is on one of its two sides. Either side may be the drain. When the two sides are the drains of two devices, the finger goes to the one whose terminals it fits best, and to the first in the table on a tie. The finger counts for the device only if its gate and source are on the table's nets and its model and stack are the table's. Otherwise the finding names the device, the site and the terminal, for example "Q1 unit at (0.000, 12.420): base on B2, table states B1" or "A unit at (-1.320, 0.500) is drawn as sg13_lv_nmos (no ThickGateOx over it), table states sg13_hv_nmos". Every dummy finger must also be drawn as a model that the table names. A MIM plate is given to the capacitor whose bottom net it is on, and counts only if its top is on the table's top net. Plates of two capacitors whose tops share a net therefore stay two devices. Unit and dummy counts must equal the table.
 
@@ -122,7 +136,18 @@ The end dummies are counted by their place in the row. Their distance from the u
 
 ## Ring dummies
 
-A MIM plate lies on the outer ring of the array when it reaches west of the east edge of the westmost plate, or past the matching edge on any other side. A plate moved by a few grid steps therefore keeps its place. Every plate on the outer ring must be a dummy on the dummy net, and their number must equal the table's ring_dummies. A missing ring plate fails on the count, and an active plate on the ring fails on its own. When the table states no ring dummies, active plates may stand on the ring, and any dummy there fails on the count.
+Ring dummies are counted on the outer ring of an array of MIM plates, or of npn13G2 units when the table lists HBTs and states ring_dummies. An HBT table may leave the key out, as hbt_pair does, whose dummies stand among its units and are owned by Q2. Such a table has no ring rule.
+
+A site lies on the outer ring when it reaches west of the east edge of the westmost site, or past the matching edge on any other side. The edges are those of the MIM plate or of the emitter window, so a plate moved by a few grid steps keeps its place, and so does a unit moved by less than the width of its window. Every site on the outer ring must be a dummy on the dummy net, and their number must equal the table's ring_dummies. A dummy on another net is counted and fails with its place and net, for example "ring dummy at (0.000, 18.630) is on VDD, table states VSS". A missing ring site fails on the count, for example "91 ring dummies on the outer ring of the array, table states 92" in hbt_array. An active site on the ring fails on its own, with its place and the nets of its terminals.
+
+| site | finding |
+|---|---|
+| MIM plate | MIM plate at (0.000, 0.000) on the outer ring of the array is no dummy: top on S, bottom on B1 |
+| npn13G2 unit | npn13G2 unit at (11.600, 0.000) on the outer ring of the array is no dummy: collector on C2, base on B2, emitter on E |
+
+When the table states no ring dummies (zero), active sites may stand on the ring, and any dummy there fails on the count.
+
+A table that states ring_dummies for HBTs is refused when one of its devices owns dummies on the dummy net, because a dummy on the ring could then count for the ring or for that device. Dummies that a device owns on a net of its own are told apart by their net and are allowed. A table that lists HBTs and capacitors together with ring_dummies is refused too, since one count can't serve both arrays.
 
 ## Orientation
 
@@ -171,6 +196,8 @@ The centroid figures that the tests expect are worked out from the site coordina
 The rppd cases are drawn by the tests themselves, because the rppd generator lives on another branch. Heads of one net in one channel between rows are joined on a Metal3 track through Metal2 stubs, nets in capitals are labelled on their tracks, and a dummy is tied along its side on Metal1. rppd_string holds R2 (P to A) and R3 (A to B) of four units each in two rows of six segments, 2 um wide, 6 um long and 3 um apart, every unit in series through unlabelled nets. Its centroid steps and worst error cases move one R2 and one R3 segment by the same amounts as the MOS gates, with four units a device. rppd_two_units is the case of the design review, R3 of two units in series, which must be one device. rppd_port_between and rppd_label_between draw the same four units, once with the middle net M named by the table (two resistors) and once with M labelled but named by no device (one resistor of four units).
 
 The ring cases remove the contacts of a stretch of the left side of ptap_ring and nwell_ring. Runs of 11.78 um (p+) and 11.79 um (n+) pass, and so does 12.000 um, at the limit. Runs of 12.005 um, one grid step past, and of 12.14 um (p+) and 12.15 um (n+) fail. Three more cases keep the contacts and cut the Metal1 of the same side: ring_side_metal_stripped removes it over the whole side and ring_side_metal_island cuts it at y = 0 and 24 um, which both fail, while ring_metal_island_inside and ring_metal_island_outside cut it between two contacts so that the nearest contacts joined to VSS by metal are 11.78 um (passes) and 12.14 um (fails) apart. The island end cases draw mos_pair in ABBA over ABBA (B short of ends) and BAAB over BAAB (A short), and with A of 4 and B of 8 fingers in ABB over BBA (2 ends each, fails) and with A of 6 and B of 12 in ABB, BAB and BBA (2 and 4 ends, passes). The stacked MOS cases draw mos_mirror_pair with every finger and dummy a stack of three gates, then the same drawn in stacks of two against the table's three, and one row of A in stacks of three with one finger of two gates, one of four, an end dummy of two, or the diffusion inside one stack contacted and labelled.
+
+The HBT ring cases draw 6 x 6 leaves at the npn pitch (5.8 um by 6.21 um), with Q1 on twelve and Q2 on four of the 4 x 4 inner sites, point-symmetric about the array centroid, and twenty ring dummies. From it, one ring dummy is left out, a Q2 unit is swapped with the ring dummy below it, a ring dummy is tied to VDD (a `tie` edit of the case), and the table states 19 and 21 ring dummies, a text and a negative count, dummies owned by Q2 on VSS, or a capacitor beside the HBTs. The last four are refused. The hbt_array table is checked on the full 26 x 22 sites, whose pattern the test draws itself, with Q2 on the inner sites whose column and row, counted from the south-west corner of the ring, add up to 3 modulo 5 (four in each column), once as drawn, once with the Q2 unit at column 2, row 1 swapped with the dummy below it, and once without the corner dummy.
 
 The MIM cases draw 5 um plates at a 9 um pitch in a 4 x 4 array, C1 and C2 on two core sites each and twelve ring dummies. The core top plates are strapped into one summing net S on TopMetal1 and labelled on TopMetal2. The centroid steps move one C1 and one C2 plate 0.01 um and 0.02 um apart, and the worst error cases 0.16 um and 0.08 um the other way, in both orders (0.075 um against 0.045 um).
 
