@@ -201,7 +201,7 @@ def test_netlist_fails_on_missing_symbols(netlist_repo, tmp_path):
 def test_gds_with_an_unknown_cell_writes_nothing(tmp_path):
     result = orach_tiles("gds", "hbt_pair", "nocell", "--out", "out", cwd=tmp_path)
     assert result.returncode != 0
-    assert ("no cell nocell; cells are cmim_array, hbt_pair, nmos_diffpair, nmos_mirror, nwell_ring, pmos_diffpair, "
+    assert ("no cell nocell; cells are cmim_array, hbt_array, hbt_pair, nmos_diffpair, nmos_mirror, nwell_ring, pmos_diffpair, "
             "pmos_mirror, ptap_ring, rppd_string") in result.stderr
     assert not any(tmp_path.iterdir())
 
@@ -316,7 +316,7 @@ def test_unknown_table_names_the_tables(leaf, tmp_path, capsys):
     good = write_cell("ptap_ring", tmp_path)
     assert cli.main(["check", str(good), "--table", "nocell"]) == 2
     out = capsys.readouterr().out
-    assert ("ptap_ring: REFUSED no matching table named nocell; the tables are cmim_array, hbt_pair, nmos_diffpair, "
+    assert ("ptap_ring: REFUSED no matching table named nocell; the tables are cmim_array, hbt_array, hbt_pair, nmos_diffpair, "
             "nmos_mirror, nwell_ring, pmos_diffpair, pmos_mirror, ptap_ring, rppd_string\n") in out
     assert out.endswith("MATCHING REFUSED ptap_ring\n")
 

@@ -1,10 +1,10 @@
 """One module a cell; each has NAME, MATCHING and build(layout), or build(layout, inner) for a ring."""
 
-from . import (cmim_array, hbt_pair, nmos_diffpair, nmos_mirror, nwell_ring, pmos_diffpair, pmos_mirror, ptap_ring,
+from . import (cmim_array, hbt_array, hbt_pair, nmos_diffpair, nmos_mirror, nwell_ring, pmos_diffpair, pmos_mirror, ptap_ring,
                rppd_string)
 
 CELLS = {module.NAME: module for module in
-         (hbt_pair, nmos_mirror, pmos_mirror, nmos_diffpair, pmos_diffpair, rppd_string, cmim_array, nwell_ring,
+         (hbt_pair, hbt_array, nmos_mirror, pmos_mirror, nmos_diffpair, pmos_diffpair, rppd_string, cmim_array, nwell_ring,
           ptap_ring)}
 
 # what each ring cell is drawn around, as a box in um
