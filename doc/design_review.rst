@@ -3,7 +3,7 @@ Design review findings
 
 Each finding of the design reviews is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding is closed only when the part that covers it exists and runs in CI. The others name the part that will cover them and stay open.
 
-The findings come from eight readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. G1 to G5 were found while the sg13_hv primitives were drawn, by the kit's DRC, the matching check and a reading of the generator. V1 to V5 come from a review of main at commit 1dfd409: a reading of the kit's model files, a fresh-seed draw of 200 layout mutants over all nine cells built with the hierarchy kept, a leaf copy with one emitter window resized and a flattened hbt_pair, and Monte Carlo of every bench on seed 4242. F1 to F5 are the review of the plan after the primitives, whose reviewer checked its cases on the kit's cards in short scratch decks. Z1 to Z8 were found by the PTAT sizing study (`orach-tiles size ptat`) and the benches that made its tables. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
+The findings come from nine readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. G1 to G5 were found while the sg13_hv primitives were drawn, by the kit's DRC, the matching check and a reading of the generator. V1 to V5 come from a review of main at commit 1dfd409: a reading of the kit's model files, a fresh-seed draw of 200 layout mutants over all nine cells built with the hierarchy kept, a leaf copy with one emitter window resized and a flattened hbt_pair, and Monte Carlo of every bench on seed 4242. F1 to F5 are the review of the plan after the primitives, whose reviewer checked its cases on the kit's cards in short scratch decks. Z1 to Z8 were found by the PTAT sizing study (`orach-tiles size ptat`) and the benches that made its tables. A1 to A5 were found while hbt_array was drawn, checked and simulated, by the rule margins check, signoff's runs and the array's benches. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
 
 .. list-table::
    :header-rows: 1
@@ -345,4 +345,15 @@ The findings come from eight readings. O, L, B and S are the review of the first
      - The decks are run in plain ngspice by scripts/ptat_second_opinion.py, with the corner sections, the `.option seed` numbering (seed times 10000 plus the sample) and the supply of signoff's own run headers. No pending row is added, because no signoff item fails.
      - doc/ptat_second_opinion.md
      - closed
-
+   * - A1
+     - The plan's array, a ring of dummies inside a ptap ring, puts the collector N+ Activ of the centre units 67.710 um from a contacted substrate tie (`orach-tiles margins` on a first build), against LU.b's 20 um. The kit's DRC deck passes that build, so only the rule margins check sees it.
+     - serious
+     - The generator contacts the leaves' own substrate-tie frames, which abut into one p+ mesh, along every horizontal rail and joins each rail to VSS. The largest tie distance is now 2.100 um, the contacts keep 0.370 um from TRANS (npnG2.e) and the kit's DRC deck passes. hbt_pair keeps its uncontacted frames and its GDS.
+     - `make margins` in CI, on hbt_array (doc/rule_margins.md)
+     - closed
+   * - A2
+     - signoff extracts an npn13G2 cell with capacitance only, and its help states that the wires of an npn13G2 get no resistance, so array_dvbe on the extracted cell cannot see the wiring's resistance, which is part of what the layout adds.
+     - moderate
+     - The wiring is worked out by scripts/array_wiring.py from the generator's geometry and the kit's Magic extraction rules, and a second simulation (benches/array_wiring.sp) agrees with it within 1 %. The wiring adds 2.72 uV to ΔVBE at 27 °C, 0.0026 % of it, against the row's 0.2 %. No pending row is added, because no signoff item fails.
+     - tests/test_array_wiring.py; doc/hbt_array.md
+     - closed

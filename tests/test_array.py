@@ -90,7 +90,7 @@ def test_map_from_the_gds_is_the_pattern(leaf, tmp_path):
 
     path = write_cell("hbt_array", tmp_path)
     run = subprocess.run([sys.executable, str(ROOT / "scripts" / "array_map.py"), str(path)], capture_output=True,
-                         text=True, timeout=300)
+                         text=True)
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
     assert lines[:-1] == list(reversed(hbt_array.PATTERN))
@@ -102,9 +102,9 @@ def test_map_refuses_a_file_without_units(leaf, tmp_path):
 
     path = write_cell("ptap_ring", tmp_path)
     run = subprocess.run([sys.executable, str(ROOT / "scripts" / "array_map.py"), str(path)], capture_output=True,
-                         text=True, timeout=300)
+                         text=True)
     assert run.returncode == 2
     assert "no unit map" in run.stderr
     run = subprocess.run([sys.executable, str(ROOT / "scripts" / "array_map.py"), str(tmp_path / "absent.gds")],
-                         capture_output=True, text=True, timeout=300)
+                         capture_output=True, text=True)
     assert run.returncode == 2

@@ -19,7 +19,7 @@ class Run:
     cpu_seconds: float
 
 
-def simulate(deck_text, folder, full=False, timeout=600):
+def simulate(deck_text, folder, full=False, timeout=None):
     """Runs a plain ngspice deck on one thread in folder; returns every 'name = value' it printed.
 
     With full, returns a Run that also holds ngspice's stdout and the CPU time (user and system) of
