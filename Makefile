@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(KIT)/libs.tech/klayout
-CELLS := hbt_pair ptap_ring nwell_ring nmos_mirror pmos_mirror nmos_diffpair pmos_diffpair rppd_string cmim_array
+CELLS := hbt_pair hbt_array ptap_ring nwell_ring nmos_mirror pmos_mirror nmos_diffpair pmos_diffpair rppd_string cmim_array
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAF := build/leaf/npn13G2_unit.gds
