@@ -4,6 +4,8 @@
 .param unit1 = 7.8125n
 .param unit2 = 437.5n
 
+* VBE of a Q1 unit is 0.66 V at -40 C, 0.54 V at 27 C and 0.35 V at 125 C, and that of a Q2 unit 0.64 V at
+* 27 C, so both lie below the 0.65 V from which the card states it was fitted at 27 C and above.
 X1 c1 c2 q1 q2 0 0 hbt_array
 
 * collectors held at 1 V

@@ -210,6 +210,35 @@ def test_a_new_study_leaves_the_bench_behind(tmp_path):
     assert bench_currents(BENCH.read_text()) != pytest.approx(design_currents(design), rel=1e-12)
 
 
+def deck_values(text, pattern, names):
+    """The numbers that pattern's single group takes on the lines named, one line each."""
+    found = {}
+    for name in names:
+        matches = re.findall(pattern.format(name=re.escape(name)), text, re.M)
+        if len(matches) != 1:
+            raise ValueError(f"no single line for {name}")
+        found[name] = value(matches[0])
+    return found
+
+
+def test_side_decks_hold_the_design():
+    expected = design_currents()
+    tran = deck_values((ROOT / "benches" / "array_tran.sp").read_text(), r"^{name} 0 d\d pulse\(0 (\S+) 0 1u\)$",
+                       ["I1", "I2"])
+    assert tran == pytest.approx({"I1": expected["ic1"], "I2": expected["ic2"]}, rel=1e-12)
+    leakage = deck_values((ROOT / "benches" / "array_leakage.sp").read_text(), r"^\.param {name} = (\S+)$",
+                          ["unit1", "unit2"])
+    assert leakage == pytest.approx({"unit1": expected["unit1"], "unit2": expected["unit2"]}, rel=1e-12)
+
+
+def test_a_side_deck_without_its_line_is_refused():
+    text = (ROOT / "benches" / "array_tran.sp").read_text()
+    with pytest.raises(ValueError, match="no single line for I2"):
+        deck_values(text.replace("I2 0 d2", "Ix 0 d2"), r"^{name} 0 d\d pulse\(0 (\S+) 0 1u\)$", ["I1", "I2"])
+    with pytest.raises(ValueError, match="not a number"):
+        deck_values(text.replace("pulse(0 3u", "pulse(0 3q"), r"^{name} 0 d\d pulse\(0 (\S+) 0 1u\)$", ["I1"])
+
+
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace(".param unit2 = 437.5n\n", ""), "no .param unit2"),
     (lambda text: text.replace(".param ic1 = 3u", ".param ic1 = 3x"), "not a number"),
