@@ -6,10 +6,6 @@
 
 * VBE of a Q1 unit is 0.66 V at -40 C, 0.54 V at 27 C and 0.35 V at 125 C, and that of a Q2 unit 0.64 V at
 * 27 C, so both lie below the 0.65 V from which the card states it was fitted at 27 C and above.
-* At the default tolerances the 7.8 nA reference unit settled up to 99 uV away from its own value in a few
-* samples, while the array held to the digit, so the solver is held tighter.
-.option reltol=1e-6 abstol=1e-15 vntol=1e-9
-
 X1 c1 c2 q1 q2 0 0 hbt_array
 
 * collectors held at 1 V
