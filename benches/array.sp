@@ -25,6 +25,8 @@ B2 b2 0 i = -i(Vc2) - {ic2} * tanh(i(Vb2) / {ic2})
 * reference units at the array's unit currents
 * mm_ok=0 holds them at the card's nominal values under mismatch, so a sample measures the array alone.
 * The kit's plain sections do not declare mm_ok, and ngspice takes an unknown instance parameter silently.
+* In about one sample in twenty the 7.8 nA unit settles up to 0.1 mV off its own value. Tighter tolerances
+* cure that but leave some samples of the default draw unsolved, so they are not set here.
 XU1 cu1 u1 0 0 npn13G2 Nx=1 mm_ok=0
 XU2 cu2 u2 0 0 npn13G2 Nx=1 mm_ok=0
 Vcu1 cu1 0 1

@@ -3,7 +3,7 @@ Design review findings
 
 Each finding of the design reviews is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding is closed only when the part that covers it exists and runs in CI. The others name the part that will cover them and stay open.
 
-The findings come from nine readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. G1 to G5 were found while the sg13_hv primitives were drawn, by the kit's DRC, the matching check and a reading of the generator. V1 to V5 come from a review of main at commit 1dfd409: a reading of the kit's model files, a fresh-seed draw of 200 layout mutants over all nine cells built with the hierarchy kept, a leaf copy with one emitter window resized and a flattened hbt_pair, and Monte Carlo of every bench on seed 4242. F1 to F5 are the review of the plan after the primitives, whose reviewer checked its cases on the kit's cards in short scratch decks. Z1 to Z8 were found by the PTAT sizing study (`orach-tiles size ptat`) and the benches that made its tables. A1 to A5 were found while hbt_array was drawn, checked and simulated, by the rule margins check, signoff's runs and the array's benches. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
+The findings come from nine readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. G1 to G5 were found while the sg13_hv primitives were drawn, by the kit's DRC, the matching check and a reading of the generator. V1 to V5 come from a review of main at commit 1dfd409: a reading of the kit's model files, a fresh-seed draw of 200 layout mutants over all nine cells built with the hierarchy kept, a leaf copy with one emitter window resized and a flattened hbt_pair, and Monte Carlo of every bench on seed 4242. F1 to F5 are the review of the plan after the primitives, whose reviewer checked its cases on the kit's cards in short scratch decks. Z1 to Z8 were found by the PTAT sizing study (`orach-tiles size ptat`) and the benches that made its tables. A1 to A6 were found while hbt_array was drawn, checked and simulated, by the rule margins check, signoff's runs and the array's benches. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
 
 .. list-table::
    :header-rows: 1
@@ -356,4 +356,28 @@ The findings come from nine readings. O, L, B and S are the review of the first 
      - moderate
      - The wiring is worked out by scripts/array_wiring.py from the generator's geometry and the kit's Magic extraction rules, and a second simulation (benches/array_wiring.sp) agrees with it within 1 %. The wiring adds 2.72 uV to ΔVBE at 27 °C, 0.0026 % of it, against the row's 0.2 %. No pending row is added, because no signoff item fails.
      - tests/test_array_wiring.py; doc/hbt_array.md
+     - closed
+   * - A3
+     - At 125 °C the operating point of the array bench could not be solved from zero: the self-heating nodes of the 384 units of Q1 went NaN, and gmin stepping did not finish in 2 to 5 minutes.
+     - moderate
+     - benches/array.sp solves at 27 °C first and reaches the run's temperature in one step of a temperature sweep, with no nodeset and no initial condition. The front end's benches at 125 °C will meet the same array and need the same care.
+     - spec:array_dvbe at −40, 27 and 125 °C in `signoff run signoff/tiles.toml`
+     - closed for the array, open for the front end's benches
+   * - A4
+     - In 17 of 320 mismatch samples (seeds 1 to 8) the 7.8 nA reference unit of the array bench settled up to 99 uV away from its own value, which moves that sample's error_k by up to 0.27 K. Tighter solver tolerances cure it but leave samples 12 and 23 of signoff's default draw without an operating point.
+     - minor
+     - None in the bench, which keeps ngspice's defaults. The eight seeds run with the tighter tolerances move no σ by more than 0.007 K, and doc/hbt_array.md gives both sets.
+     - the seed runs in doc/hbt_array.md
+     - open
+   * - A5
+     - The sizing study's array term (0.882 K) is on the scale of the reading, 4.00 mV/K of VPTAT over the gain of 11.62, while array_spread divides by the array's own slope of 0.373 mV/K. Compared as they stand, the bench's 0.797 K would seem to beat the study by 10 %.
+     - minor
+     - doc/hbt_array.md rescales the study's term to 0.814 K, 2 % above the bench's pooled σ over seeds 1 to 8. array_spread misses 0.7 K on every seed and stays on signoff/pending as a stretch row.
+     - the seed runs in doc/hbt_array.md; stretch:tiles:array_spread
+     - closed
+   * - A6
+     - The kit's plain HBT sections do not declare mm_ok, and ngspice takes an unknown instance parameter without a word, so a misspelt mm_ok on the array bench's reference units would let them draw mismatch unnoticed.
+     - minor
+     - tests/test_array_bench.py runs the reference units under the mismatch library and holds them to their nominal values, and shows that a unit without mm_ok moves.
+     - tests/test_array_bench.py
      - closed

@@ -47,11 +47,12 @@ Exit code 2 takes precedence over 1 when several files are checked.
 
 ## Margins of the built cells
 
-The figures come from `orach-tiles margins build/gds/CELL.gds` for each cell (through `make margins`), on cells built by `make gds`: the first seven at commit c910999, and rppd_string and cmim_array at commit 357d97a, where the first seven are drawn as before. Distances and margins are in um, and points in the cell's frame.
+The figures come from `orach-tiles margins build/gds/CELL.gds` for each cell (through `make margins`), on cells built by `make gds`: the first seven at commit c910999, rppd_string and cmim_array at commit 357d97a, where the first seven are drawn as before, and hbt_array at commit 7c07eb9. Distances and margins are in um, and points in the cell's frame.
 
 | cell | LU.b largest distance | LU.b margin | at | least wide-metal margin | rule and layer | at |
 |---|---|---|---|---|---|---|
 | hbt_pair | 16.220 | 3.780 | (11.600, 13.400) | 0.260 | Mn.e, Metal4 | (-5.650, 11.045) |
+| hbt_array | 2.100 | 17.900 | (0.000, 0.980) | 0.260 | Mn.e, Metal4 | (-5.650, 63.830) |
 | ptap_ring | not applicable (no N+ Activ) | | | not measured (no neighbour in reach) | | |
 | nwell_ring | not applicable (no N+ Activ) | | | not measured (no neighbour in reach) | | |
 | nmos_mirror | 19.465 | 0.535 | (0.000, 17.025) | 0.260 | Mn.e, Metal3 | (122.970, 14.270) |
@@ -66,6 +67,7 @@ The least margin of each layer, from the same runs, follows. Metal5 holds shapes
 | cell | Metal1 | Metal2 | Metal3 | Metal4 |
 |---|---|---|---|---|
 | hbt_pair | 2.850 (M1.e) | 3.710 (Mn.e) | 0.760 (Mn.e) | 0.260 (Mn.e) |
+| hbt_array | 0.980 (M1.e) | 3.710 (Mn.e) | 0.760 (Mn.e) | 0.260 (Mn.e) |
 | ptap_ring | none in reach | no shapes | no shapes | no shapes |
 | nwell_ring | none in reach | no shapes | no shapes | no shapes |
 | nmos_mirror | 0.785 (M1.e) | none in reach | 0.260 (Mn.e) | no shapes |
@@ -75,4 +77,4 @@ The least margin of each layer, from the same runs, follows. Metal5 holds shapes
 | rppd_string | 1.660 (M1.e) | 2.650 (Mn.e) | 0.000 (Mn.e) | no shapes |
 | cmim_array | none in reach | none in reach | 0.360 (Mn.e) | 0.760 (Mn.e) |
 
-The N+ rows of nmos_mirror are tied only by the ring around the array, and the middle row lies 19.465 um from its top and bottom sides, so a taller mirror needs a tie inside the array. Every 0.260 um wide-metal margin is the 0.5 um space between two 0.5 um wide straps. The two zero margins are drawn at the rule's value: rppd_string's Metal3 tracks, 0.7 um wide, stand at Mn.e, and cmim_array's Metal5 bottom plates, 26.2 um wide, at Mn.f.
+hbt_array contacts the rails of its leaves' substrate ties inside the array, which brings every collector within 2.100 um of a tie (doc/hbt_array.md). The N+ rows of nmos_mirror are tied only by the ring around the array, and the middle row lies 19.465 um from its top and bottom sides, so a taller mirror needs a tie inside the array. Every 0.260 um wide-metal margin is the 0.5 um space between two 0.5 um wide straps. The two zero margins are drawn at the rule's value: rppd_string's Metal3 tracks, 0.7 um wide, stand at Mn.e, and cmim_array's Metal5 bottom plates, 26.2 um wide, at Mn.f.
