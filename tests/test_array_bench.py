@@ -1,5 +1,4 @@
 import copy
-import importlib.util
 import os
 import re
 import subprocess
@@ -8,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import script
 from orach_tiles.checks.ranges import value
 from orach_tiles.primitives.hbt_array import MATCHING
 from spice import simulate
@@ -26,13 +26,6 @@ PORTS = ["C1", "C2", "B1", "B2", "E", "VSS"]
 # each base node of the bench, the current that its servo forces, and the collector source it reads
 SERVOS = {"b1": ("ic1", "Vc1", "Vb1"), "b2": ("ic2", "Vc2", "Vb2"),
           "bu1": ("unit1", "Vcu1", "Vbu1"), "bu2": ("unit2", "Vcu2", "Vbu2")}
-
-
-def script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")

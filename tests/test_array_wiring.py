@@ -1,20 +1,13 @@
-import importlib.util
 import io
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from conftest import script
 from orach_tiles.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")

@@ -64,7 +64,7 @@ In hbt_pair the guard ring alone ties the substrate, because no collector lies f
 
 ## Figures
 
-benches/array.sp holds both collectors 1 V above the emitter and forces IC1 = 3 uA and IC2 = 42 uA with the collector-current servo of benches/pair.sp, each hand-back capped at its own branch current. In the same deck one Q1 unit and one Q2 unit of the card run at 7.8125 nA and 437.5 nA under servos of their own. They carry mm_ok = 0, which holds them at the card's nominal values when the kit's mismatch library is drawn, so a mismatch sample measures the array alone. The deck prints dvbe_error_pct, the array's ΔVBE against the two units' at the run's temperature, and error_k, the array's ΔVBE less the units' at 27 °C divided by the array's own slope there, taken from a sweep from 26 to 28 °C. The figures below come from `signoff run signoff/tiles.toml` at commit 518ccfd with the datasheet's edits (build/signoff/tiles/spec/values.csv), on the netlist that signoff extracts from the layout.
+benches/array.sp holds both collectors 1 V above the emitter and forces IC1 = 3 uA and IC2 = 42 uA with the collector-current servo of benches/pair.sp, each hand-back capped at its own branch current. In the same deck one Q1 unit and one Q2 unit of the card run at 7.8125 nA and 437.5 nA under servos of their own. They carry mm_ok = 0, which holds them at the card's nominal values when the kit's mismatch library is drawn, so a mismatch sample measures the array alone. The deck prints dvbe_error_pct, the array's ΔVBE against the two units' at the run's temperature, and error_k, the array's ΔVBE less the units' at 27 °C divided by the array's own slope there, taken from a sweep from 26 to 28 °C. The figures below come from `signoff run signoff/tiles.toml` in .ci/run on a clean clone of commit 40ac73f (build/signoff/tiles/spec/values.csv), on the netlist that signoff extracts from the layout. The run took 18 minutes on two cores, with the tests and the sizing check.
 
 | corner | dvbe_error_pct at −40 °C | at 27 °C | at 125 °C | limit |
 |---|---|---|---|---|
