@@ -60,11 +60,11 @@ The matching table in src/orach_tiles/primitives/hbt_array.py states Q1 on C1, B
 
 ## Substrate ties
 
-In hbt_pair the guard ring alone ties the substrate, because no collector lies farther than 16.2 um from it. In an array of 26 x 22 sites the centre units would be 67.7 um from the ring, far beyond LU.b's 20 um (a first build without inner ties, measured by `orach-tiles margins`). The kit's DRC deck passes that build too, so the limit is held by the rule margins check. The generator therefore contacts the leaves' own substrate ties. Abutted at the pitch, their frames form one p+ mesh, and every horizontal rail of the mesh gets a row of contacts along its whole length under a Metal1 strip. Each rail is joined to VSS by via stacks into the Metal3 VSS track of the band above it, one between every two columns, and the bottom rail by Metal1 tabs to the guard ring. The contacts keep 0.370 um from the leaves' TRANS boxes (npnG2.e asks 0.27 um), and no point of the mesh is farther than 3.11 um from the centre of a contact (LU.d1 asks 6 um). Both figures were measured once on the built GDS with a scratch klayout.db script, which samples the mesh every 0.25 um and is not kept. With the rails, the collector N+ Activ of every unit lies within 2.100 um of a contacted tie.
+In hbt_pair the guard ring alone ties the substrate, because no collector lies farther than 16.2 um from it. In an array of 26 x 22 sites the centre units would be 67.7 um from the ring, far beyond LU.b's 20 um (a first build without inner ties, measured by `orach-tiles margins`). The kit's DRC deck passes that build too, so the limit is held by the rule margins check. The generator therefore contacts the leaves' own substrate ties. Abutted at the pitch, their frames form one p+ mesh, and every horizontal rail of the mesh gets a row of contacts along its whole length under a Metal1 strip. Each rail is joined to VSS by via stacks into the Metal3 VSS track of the band above it, one between every two columns, and the bottom rail by Metal1 tabs to the guard ring. The contacts keep 0.370 um from the leaves' TRANS boxes (npnG2.e asks 0.27 um), and no point of the mesh is farther than 3.11 um from the centre of a contact (LU.d1 asks 6 um). Both figures were measured once on the built GDS with a scratch klayout.db script, which samples the mesh every 0.25 um and is not kept. They agree with the geometry: a contact 0.16 um square on the centre line of a 0.5 um rail whose inner edge lies 0.2 um from TRANS keeps 0.37 um from it, and the farthest point of a vertical rail lies half a row pitch, 3.105 um, from the contacted rails above and below it. With the rails, the collector N+ Activ of every unit lies within 2.100 um of a contacted tie.
 
 ## Figures
 
-benches/array.sp holds both collectors 1 V above the emitter and forces IC1 = 3 uA and IC2 = 42 uA with the collector-current servo of benches/pair.sp, each hand-back capped at its own branch current. In the same deck one Q1 unit and one Q2 unit of the card run at 7.8125 nA and 437.5 nA under servos of their own. They carry mm_ok = 0, which holds them at the card's nominal values when the kit's mismatch library is drawn, so a mismatch sample measures the array alone. The deck prints dvbe_error_pct, the array's ΔVBE against the two units' at the run's temperature, and error_k, the array's ΔVBE less the units' at 27 °C divided by the array's own slope there, taken from a sweep from 26 to 28 °C. The figures below come from `signoff run signoff/tiles.toml` in .ci/run on a clean clone of commit 40ac73f (build/signoff/tiles/spec/values.csv), on the netlist that signoff extracts from the layout. The run took 18 minutes on two cores, with the tests and the sizing check.
+benches/array.sp holds both collectors 1 V above the emitter and forces IC1 = 3 uA and IC2 = 42 uA with the collector-current servo of benches/pair.sp, each hand-back capped at its own branch current. In the same deck one Q1 unit and one Q2 unit of the card run at 7.8125 nA and 437.5 nA under servos of their own. They carry mm_ok = 0, which holds them at the card's nominal values when the kit's mismatch library is drawn, so a mismatch sample measures the array alone. The deck prints dvbe_error_pct, the array's ΔVBE against the two units' at the run's temperature, and error_k, the array's ΔVBE less the units' at 27 °C divided by the array's own slope there, taken from a sweep from 26 to 28 °C. The figures below come from `signoff run signoff/tiles.toml` in .ci/run on a clean clone of commit 40ac73f (build/signoff/tiles/spec/values.csv), on the netlist that signoff extracts from the layout. The whole .ci/run took about 18 minutes on two cores.
 
 | corner | dvbe_error_pct at −40 °C | at 27 °C | at 125 °C | limit |
 |---|---|---|---|---|
