@@ -105,7 +105,7 @@ In 17 of the 320 samples the 7.8 nA reference unit settled up to 99 uV away from
 
 ## Collector leakage
 
-At 125 °C and 1 V from collector to emitter, with the base on the emitter, a unit takes 90.1 pA into its collector, 85.7 pA of it out to the substrate and 3.9 pA out of the base (benches/array_leakage.sp, run in plain ngspice with the kit's .spiceinit). That is 1.15 % of a Q1 unit's current and 0.021 % of a Q2 unit's. When the forced pin current includes the leakage, as it does in the front end, ΔVBE at 125 °C reads 144.073 mV, against 143.666 mV when every unit itself carries the design current. The leakage therefore adds 0.407 mV (0.283 %, about 1.1 K on the array's slope). By hand, (kT/q) at 125 °C of 34.3 mV times (0.0115 − 0.0002) gives 0.39 mV. The reference units of array.sp leak as the array's units do, so dvbe_error_pct does not show it. The sizing study carries the leakage in its slope and linearity from its own leakage table.
+At 125 °C and 1 V from collector to emitter, with the base on the emitter, a unit takes 90.1 pA into its collector, 85.7 pA of it out to the substrate and 3.9 pA out of the base (benches/array_leakage.sp, run in plain ngspice with the kit's .spiceinit). That is 1.15 % of a Q1 unit's current and 0.021 % of a Q2 unit's. When the forced pin current includes the leakage, as it does in the front end, ΔVBE at 125 °C reads 144.073 mV, against 143.666 mV when every unit itself carries the design current. The leakage therefore adds 0.407 mV (0.283 %, about 1.1 K on the array's slope). The diode law gives nearly the same, kT/q of 34.3 mV at 125 °C times (0.0115 − 0.0002), or 0.39 mV. The reference units of array.sp leak as the array's units do, so dvbe_error_pct does not show it. The sizing study carries the leakage in its slope and linearity from its own leakage table.
 
 ## Wiring resistance
 
@@ -128,7 +128,7 @@ Units are given as (column, row) of the site pattern, with the ring dummies in c
 
 The trees column solves the three networks with every unit's current injected (β of 478 for Q1 and 658 for Q2 at 27 °C, from the unit table of the sizing study). The deck column comes from benches/array_wiring.sp, which the script writes. This testbench runs 480 npn13G2 units on the solved networks and the same 480 units with no wiring, with the collector-current servos of benches/pair.sp at 3 uA and 42 uA, 1 V from collector to emitter port, and hbt_typ. Of the 2.72 uV at 27 °C, 1.94 uV is the drop across the two Via2 cuts under each Q2 unit, which no other unit's current crosses. The worst-case figure, each device's largest resistance difference times its unit current summed over both terminals of both devices, is 15.08 uV (14.78 uV of it from the Q2 emitters). The metal resistance is held at its 27 °C value at every temperature, because the extraction rules give no temperature coefficient.
 
-At these currents VBE of a unit is below the card's fitted 0.65 V except at −40 °C (Q1 0.537 V and Q2 0.643 V at 27 °C, 0.349 V and 0.493 V at 125 °C), so the figures lean on the card outside its fitted range. Both columns come from `python scripts/array_wiring.py --run`, and `--write` rewrites the deck. tests/test_array_wiring.py checks one emitter and one base path by hand and the deck against the trees within 10 %.
+At these currents VBE of a unit is below the card's fitted 0.65 V except at −40 °C (Q1 0.537 V and Q2 0.643 V at 27 °C, 0.349 V and 0.493 V at 125 °C), so the figures lean on the card outside its fitted range. Both columns come from `python scripts/array_wiring.py --run`, and `--write` rewrites the deck. tests/test_array_wiring.py holds the script to one emitter path and one base path written out segment by segment, and the deck to the trees within 10 %.
 
 ## Run time
 
