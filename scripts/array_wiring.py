@@ -11,17 +11,13 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-try:
-    import tomllib
-except ModuleNotFoundError:
-    import tomli as tomllib
-
 from orach_tiles.devices import npn
 from orach_tiles.devices.npn_array import (BASE_OF, BASE_X, EMITTER_VIAS, LABEL_LENGTH, Q1, Q2, RISER_HALF,
                                            RISER_Y, SLOTS, STRIP_HALF, TRACK_WIDTH, TRUNK_OVERHANG, TRUNK_WIDTH,
                                            JOG_HALF, trunk_x)
 from orach_tiles.primitives import hbt_array
 from orach_tiles.sizing import tables
+from orach_tiles.sizing.design import DESIGN, DesignError, read_design
 from orach_tiles.tech import DBU, LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -342,12 +338,12 @@ def check_drawing(geometry, layout, cell):
 
 # design and device
 
-def design(path=hbt_array.DESIGN):
+def design(path=DESIGN):
     try:
-        table = tomllib.loads(Path(path).read_text())["design"]
-        n1, n2, m, ic1 = table["n1"], table["n2"], table["m"], table["ic1_ua"] * 1e-6
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise Failed(f"can't read the design from {path}: {error}") from None
+        table, _ = read_design(path)
+    except DesignError as error:
+        raise Failed(f"can't read the design: {error}") from None
+    n1, n2, m, ic1 = table["n1"], table["n2"], table["m"], table["ic1_ua"] * 1e-6
     return {"Q1": (n1, ic1), "Q2": (n2, m * ic1)}
 
 

@@ -4,54 +4,15 @@ import argparse
 import sys
 from pathlib import Path
 
-try:
-    import tomllib
-except ModuleNotFoundError:
-    import tomli as tomllib
+from orach_tiles.sizing.design import DESIGN, DesignError, read_design
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "src" / "orach_tiles" / "sizing" / "ptat_design.toml"
 BENCHES = ROOT / "benches"
 
-KEYS = ("n1", "n2", "m", "ic1_ua", "vce_v", "mirror_w_um", "mirror_l_um", "mirror_ng", "rppd_w_um", "rppd_l_um",
-        "r2_units", "r3_units", "r4_units", "rsil_w_um", "rsil_l_um")
-WHOLE = ("n1", "n2", "m", "mirror_ng", "r2_units", "r3_units", "r4_units")
 
 # VPTAT is swept as a share of the study's typical line, and the loop's answer is where the currents meet
 TEMPERATURE_WINDOW = (0.975, 1.025, 0.0005)
 MONTE_CARLO_WINDOW = (0.98, 1.02, 0.001)
-
-
-class DesignError(Exception):
-    pass
-
-
-def read_design(path):
-    try:
-        values = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise DesignError(f"{path}: {error.strerror or error}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from error
-    design = values.get("design")
-    predicted = values.get("predicted", {}).get("tt")
-    if not isinstance(design, dict) or not isinstance(predicted, dict):
-        raise DesignError(f"{path}: no [design] or [predicted.tt] table")
-    missing = [key for key in KEYS if key not in design]
-    extra = [key for key in design if key not in KEYS]
-    if missing or extra:
-        raise DesignError(f"{path}: {'missing ' + ', '.join(missing) if missing else ''}"
-                          f"{'; ' if missing and extra else ''}{'unknown ' + ', '.join(extra) if extra else ''}")
-    for key in KEYS:
-        value = design[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0 and key != "r2_units":
-            raise DesignError(f"{path}: {key} = {value!r} is not a positive number")
-        if key in WHOLE and value != int(value):
-            raise DesignError(f"{path}: {key} = {value!r} is not a whole count")
-    for key in ("slope_mv_per_k", "vptat_27_v"):
-        if not isinstance(predicted.get(key), (int, float)) or isinstance(predicted.get(key), bool):
-            raise DesignError(f"{path}: [predicted.tt] has no number {key}")
-    return design, predicted
 
 
 def core(design, predicted, share):

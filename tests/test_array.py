@@ -5,6 +5,7 @@ import pytest
 
 from orach_tiles.devices.npn_array import NpnArray
 from orach_tiles.primitives import hbt_array
+from orach_tiles.sizing.design import DESIGN, DesignError
 
 from conftest import ROOT
 
@@ -67,12 +68,15 @@ def test_unfilled_grid_is_refused(leaf):
 
 
 def test_design_counts_need_the_design(tmp_path):
-    missing = tmp_path / "ptat_design.toml"
-    with pytest.raises(FileNotFoundError):
-        hbt_array.design_counts(missing)
-    missing.write_text("[design]\nn1 = 384\n")
-    with pytest.raises(KeyError):
-        hbt_array.design_counts(missing)
+    path = tmp_path / "ptat_design.toml"
+    with pytest.raises(DesignError, match="No such file"):
+        hbt_array.design_counts(path)
+    path.write_text("[design]\nn1 = 384\n\n[predicted.tt]\nslope_mv_per_k = 4.0\nvptat_27_v = 1.2\n")
+    with pytest.raises(DesignError, match="missing n2"):
+        hbt_array.design_counts(path)
+    path.write_text(DESIGN.read_text().replace("n2 = 96", "n2 = 96.5"))
+    with pytest.raises(DesignError, match="n2 = 96.5 is not a whole count"):
+        hbt_array.design_counts(path)
 
 
 def test_ties_need_a_vss_track_above_every_row(leaf):

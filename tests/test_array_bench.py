@@ -10,6 +10,7 @@ import pytest
 from conftest import script
 from orach_tiles.checks.ranges import value
 from orach_tiles.primitives.hbt_array import MATCHING
+from orach_tiles.sizing.design import DESIGN, read_design
 from spice import simulate
 
 try:
@@ -18,7 +19,6 @@ except ModuleNotFoundError:
     import tomli as tomllib
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "src" / "orach_tiles" / "sizing" / "ptat_design.toml"
 BENCH = ROOT / "benches" / "array.sp"
 NETLIST = ROOT / "build" / "netlist" / "hbt_array.spice"
 PORTS = ["C1", "C2", "B1", "B2", "E", "VSS"]
@@ -35,7 +35,7 @@ def generator():
 
 def design_currents(path=DESIGN):
     """The four servo currents in A, from n1, n2, m and ic1_ua of the design file."""
-    design, _ = script("ptat_core_deck").read_design(path)
+    design, _ = read_design(path)
     ic1 = design["ic1_ua"] * 1e-6
     ic2 = design["m"] * ic1
     return {"ic1": ic1, "ic2": ic2, "unit1": ic1 / design["n1"], "unit2": ic2 / design["n2"]}

@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import script
+from orach_tiles.sizing.design import DESIGN
 from orach_tiles.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -175,7 +176,7 @@ def test_a_current_off_the_table_fails(wiring):
 
 
 def test_a_design_that_is_not_drawn_fails(wiring, geometry, tmp_path):
-    text = (ROOT / "src" / "orach_tiles" / "sizing" / "ptat_design.toml").read_text()
+    text = DESIGN.read_text()
     path = tmp_path / "design.toml"
     path.write_text(text.replace("n2 = 96", "n2 = 95"))
     with pytest.raises(wiring.Failed, match="units of Q2"):

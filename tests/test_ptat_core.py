@@ -4,9 +4,9 @@ from pathlib import Path
 import pytest
 
 from conftest import script
+from orach_tiles.sizing.design import DESIGN
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "src" / "orach_tiles" / "sizing" / "ptat_design.toml"
 
 
 @pytest.fixture(scope="module")

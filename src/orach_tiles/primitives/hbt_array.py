@@ -1,23 +1,17 @@
 """The PTAT front end's ratioed npn13G2 array: Q1 and Q2 dispersed in common centroid inside a ring of dummies."""
 
 from functools import lru_cache
-from pathlib import Path
-
-try:
-    import tomllib
-except ModuleNotFoundError:
-    import tomli as tomllib
 
 from ..devices.npn_array import DUMMY, Q1, Q2, NpnArray
+from ..sizing.design import DESIGN, read_design
 
 NAME = "hbt_array"
-DESIGN = Path(__file__).resolve().parents[1] / "sizing" / "ptat_design.toml"
 
 
 def design_counts(path=DESIGN):
     """(N1, N2) of the sizing study's chosen design."""
-    design = tomllib.loads(Path(path).read_text())["design"]
-    return design["n1"], design["n2"]
+    design, _ = read_design(path)
+    return int(design["n1"]), int(design["n2"])
 
 
 def lattice(columns, rows, n2):

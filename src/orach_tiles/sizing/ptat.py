@@ -13,10 +13,10 @@ except ModuleNotFoundError:
     import tomli as tomllib
 
 from . import tables
+from .design import DESIGN
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "ptat.limits.toml"
-DESIGN = Path(__file__).with_name("ptat_design.toml")
 DOCUMENT = ROOT / "doc" / "ptat_frontend.md"
 
 BOLTZMANN = 1.380649e-23
