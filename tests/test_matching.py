@@ -872,10 +872,11 @@ def test_hbt_table_may_leave_out_ring_dummies():
 
 
 def hbt_array_pattern():
-    """The 26 x 22 sites of hbt_array, rows from the bottom: a ring of dummies around 24 x 20 units.
+    """26 x 22 sites with hbt_array's counts, rows from the bottom: a ring of dummies around 24 x 20 units.
 
     Q2 takes the inner sites whose column and row add up to 3 modulo 5, four in each column, which is
-    symmetric about the centre of the array, and Q1 the rest.
+    symmetric about the centre of the array, and Q1 the rest. The drawn cell uses another lattice of
+    its own; this one is kept apart from the generator, so that the check is tested on a fixed input.
     """
     rows = []
     for row in range(22):

@@ -1,5 +1,5 @@
 # the hbt_array table: 384 Q1 and 96 Q2 units in 24 x 20 sites inside a ring of 92 dummies
-# The 22 rows of 26 sites are drawn by hbt_array_pattern in the matching tests.
+# The 22 rows of 26 sites are given by hbt_array_pattern in the matching tests, a lattice of their own.
 
 [table]
 rings = {VSS = "ptap"}
