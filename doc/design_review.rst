@@ -3,7 +3,7 @@ Design review findings
 
 Each finding of the design reviews is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding is closed only when the part that covers it exists and runs in CI. The others name the part that will cover them and stay open.
 
-The findings come from nine readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. G1 to G5 were found while the sg13_hv primitives were drawn, by the kit's DRC, the matching check and a reading of the generator. V1 to V5 come from a review of main at commit 1dfd409: a reading of the kit's model files, a fresh-seed draw of 200 layout mutants over all nine cells built with the hierarchy kept, a leaf copy with one emitter window resized and a flattened hbt_pair, and Monte Carlo of every bench on seed 4242. F1 to F5 are the review of the plan after the primitives, whose reviewer checked its cases on the kit's cards in short scratch decks. Z1 to Z8 were found by the PTAT sizing study (`orach-tiles size ptat`) and the benches that made its tables. A1 to A6 were found while hbt_array was drawn, checked and simulated, by the rule margins check, signoff's runs and the array's benches. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
+The findings come from nine readings. O, L, B and S are the review of the first plan. R1 to R5 are the second review of the plan, K1 the correction of the lock after the first cells, and C1 to C5 the review of the changed plan. M1 to M4 come from a probe of seeded random mutants of hbt_pair and a reading of the matching check after the first cells landed, and P1 from runs of the pair bench on other seeds. G1 to G5 were found while the sg13_hv primitives were drawn, by the kit's DRC, the matching check and a reading of the generator. V1 to V5 come from a review of main at commit 1dfd409: a reading of the kit's model files, a fresh-seed draw of 200 layout mutants over all nine cells built with the hierarchy kept, a leaf copy with one emitter window resized and a flattened hbt_pair, and Monte Carlo of every bench on seed 4242. F1 to F5 are the review of the plan after the primitives, whose reviewer checked its cases on the kit's cards in short scratch decks. Z1 to Z8 were found by the PTAT sizing study (`orach-tiles size ptat`) and the benches that made its tables. A1 to A6 were found while hbt_array was drawn, checked and simulated, by the rule margins check, signoff's runs and the array's benches, and A7 by a hand calculation after it landed. R1 to R5, C1 to C5 and K1 were found by reading the plan and the specification, and nothing was simulated for them.
 
 .. list-table::
    :header-rows: 1
@@ -380,4 +380,10 @@ The findings come from nine readings. O, L, B and S are the review of the first 
      - minor
      - tests/test_array_bench.py runs the reference units under the mismatch library and holds them to their nominal values, and shows that a unit without mm_ok moves.
      - tests/test_array_bench.py
+     - closed
+   * - A7
+     - One missing or base-emitter-shorted unit of Q1 lowers ΔVBE by 0.064 %, inside array_dvbe's ±0.2 %.
+     - minor
+     - None in the bench, because LVS catches it. The hbt_array datasheet states the limit.
+     - signoff's LVS of hbt_array (572 devices)
      - closed
