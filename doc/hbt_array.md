@@ -72,7 +72,7 @@ benches/array.sp holds both collectors 1 V above the emitter and forces IC1 = 3 
 | ss, fs | 1.3e-8 % | 3.6e-7 % | 2.6e-7 % | ±0.2 % |
 | ff, sf | −3.1e-7 % | −2.7e-7 % | 4.2e-8 % | ±0.2 % |
 
-sf reads as ff and fs as ss, because those corners share the HBT case. The figure is zero to the solver's precision, because the extracted array holds the same card as the reference units and no wiring resistance (see Wiring resistance). array_dvbe therefore catches a count error that moves ΔVBE by more than 0.2 %, such as a missing unit of Q2 or a unit of Q1 on the nets of Q2, but not one unit of Q1 that is missing or has its base shorted to its emitter. The other 383 units then share IC1, each at 384/383 of the nominal 7.8125 nA, so ΔVBE falls by nf · (kT/q) · ln(384/383) = 1.018 × 25.865 mV × 0.002608 = 0.0687 mV, which is 0.064 % of 106.556 mV at tt and 27 °C (hand calculation with the card's nf). LVS, which counts all 572 devices, catches such a unit. array_dvbe says nothing about the wiring. The schematic gives the same figures, all within 7e-7 % (`signoff sim signoff/tiles.toml array --schematic --samples 0 -j 1`, run on the same deck during this work).
+sf reads as ff and fs as ss, because those corners share the HBT case. The figure is zero to the solver's precision, because the extracted array holds the same card as the reference units and no wiring resistance (see Wiring resistance). array_dvbe therefore catches a count error that moves ΔVBE by more than 0.2 %, such as a missing unit of Q2 or a unit of Q1 on the nets of Q2, but not one unit of Q1 that is missing or has its base shorted to its emitter. The other 383 units then share IC1, each at 384/383 of the nominal 7.8125 nA, so ΔVBE falls by nf · (kT/q) · ln(384/383) = 1.018 × 25.865 mV × 0.002608 = 0.0687 mV, which is 0.064 % of 106.556 mV at tt and 27 °C (hand calculation with the card's nf). LVS catches such a unit. array_dvbe says nothing about the wiring. The schematic gives the same figures, all within 7e-7 % (`signoff sim signoff/tiles.toml array --schematic --samples 0 -j 1`, run on the same deck during this work).
 
 | figure at tt | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|

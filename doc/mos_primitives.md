@@ -13,7 +13,7 @@ Every device stays inside the range for which the kit's hv MOS card states that 
 
 In the schematics of pmos_mirror and the two pairs every unit is one instance of the kit's sg13_hv_nmos or sg13_hv_pmos, so w is the width of all its fingers together. In nmos_mirror every gate of a stack is an instance of its own (w = 4 um, l = 10 um, ng = 1), three in series for each finger, so its schematic holds 66 unit instances. Its ten end dummies are in the schematic as well, as stacks of three with their gates, outer ends and bulk on VSS (30 instances), because the inner nodes of a dummy stack float and signoff's LVS keeps such a stack. The end dummies of the other three cells are shorted devices, which signoff's LVS drops, and they are not in the schematics. The nmos_mirror schematic is written by scripts/mirror_schematic.py and says so in its header.
 
-The mirror units are sized for 2 uA. The front end's Q1 current and its collector mirror are set by its own sizing study (PTAT front end, Chosen design). The mirror units are sized for about 200 mV of ID/gm, which the collector column's headroom needs at ss, 125 °C and 3.0 V (see Sizing).
+The front end does not load its collectors with these 2 uA units. Its Q1 current and its collector mirror are set by its own sizing study (PTAT front end, Chosen design). The mirror units are sized for about 200 mV of ID/gm, which the collector column's headroom needs at ss, 125 °C and 3.0 V (see Sizing).
 
 tests/test_ranges.py reads the range from the kit's model files and holds every sg13_hv instance of every schematic and extracted netlist of the nine cells to it, with L read per instance and W divided by ng. A model file or netlist line that it can't find or parse fails the test. Its cases hold a device on and just past each bound (0.001 um past it, and 0.05 um past the upper one on a finger of a two-finger device), and an empty netlist, one without .subckt, one cut off inside its .subckt, a device without l and a garbled w, each of which is refused. `python -m orach_tiles.checks.ranges build/netlist/*.spice build/extracted/*.spice` on the cells built at commit 83644f8 gives RANGES PASS for all 18 netlists: 96 instances of nmos_mirror in both, 8 and 36 of nmos_diffpair, 11 and 28 of pmos_mirror and 8 and 20 of pmos_diffpair (schematic and extracted).
 
